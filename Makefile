@@ -1,0 +1,45 @@
+CELLS := bias bootsw clkgen comp ota1 ota2 trimdac
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LVS := $(CELLS:%=build/lvs/%.spice)
+SIM := $(CELLS:%=build/sim/%.spice)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists setup test check sine clean
+all: netlists
+
+netlists: $(LVS) $(SIM)
+
+# Plain netlists for LVS, as xschem writes them
+build/lvs/%.spice: cells/%.sch cells/*.sym | build/lvs build/home/.xschem
+	HOME=$(abspath build/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath cells)" \
+	  -o $(abspath build/lvs) $(abspath $<) > build/lvs/$*.log 2>&1
+	@test -s $@ || { cat build/lvs/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Simulated netlists carry the estimated wire loads
+build/sim/%.spice: build/lvs/%.spice cells/%.wire scripts/wireload.py | build/sim
+	$(PYTHON) scripts/wireload.py $< cells/$*.wire VSS $@
+
+build/lvs build/sim build/home/.xschem:
+	mkdir -p $@
+
+setup:
+	bash scripts/setup.sh
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+# Everything CI runs: unit tests, then every sign-off configuration whole
+check: setup
+	$(MAKE) test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# The modulator converting a -6 dBFS sine at typical, as transistors
+sine: setup netlists
+	signoff sim signoff/reuna_trim.toml sdm_sine --corner tt
+
+clean:
+	rm -rf build

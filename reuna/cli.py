@@ -1,0 +1,72 @@
+"""Figures of a bitstream trace, printed as 'name = value' for the testbench runner."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from .bitstream import TraceError, load_trace, sample_bits
+from .spectrum import bits_to_levels, sndr_db
+
+
+def trace_path(name):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return Path(folder) / name
+
+
+def read_bits(args, start, count):
+    time, value = load_trace(trace_path(args.trace))
+    return sample_bits(time, value, start, args.period, count, args.threshold)
+
+
+def ones(args):
+    if len(args.start) != len(args.count) or not args.start:
+        raise TraceError("give one --count for each --start")
+    counts = [int(read_bits(args, start, count).sum()) for start, count in zip(args.start, args.count)]
+    for index, value in enumerate(counts):
+        print(f"ones{index} = {value}")
+    if args.expect is not None:
+        print(f"ones_error = {counts[0] - args.expect}")
+    if args.pair:
+        if len(counts) != 2:
+            raise TraceError("--pair needs exactly two windows")
+        half = args.count[0] // 2
+        print(f"mid_error = {(counts[0] + counts[1]) / 2 - half:g}")
+        print(f"trim_rise = {counts[1] - counts[0]}")
+
+
+def sndr(args):
+    bits = read_bits(args, args.start[0], args.count[0])
+    value = sndr_db(bits_to_levels(bits), 1 / args.period, args.tone, args.band)
+    print(f"ones = {int(bits.sum())}")
+    print(f"sndr_db = {value:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m reuna.cli")
+    parser.add_argument("figure", choices=["ones", "sndr"])
+    parser.add_argument("--trace", default="d.txt", help="wrdata file in the run folder")
+    parser.add_argument("--period", type=float, required=True)
+    parser.add_argument("--start", type=float, action="append", default=[])
+    parser.add_argument("--count", type=int, action="append", default=[])
+    parser.add_argument("--threshold", type=float, required=True)
+    parser.add_argument("--expect", type=int)
+    parser.add_argument("--pair", action="store_true", help="two windows: mid_error and trim_rise")
+    parser.add_argument("--tone", type=float)
+    parser.add_argument("--band", type=float, default=20e3)
+    args = parser.parse_args(argv)
+    try:
+        if args.figure == "ones":
+            ones(args)
+        else:
+            if args.tone is None or len(args.start) != 1 or len(args.count) != 1:
+                raise TraceError("sndr takes one --start, one --count and --tone")
+            sndr(args)
+    except (TraceError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
