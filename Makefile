@@ -7,7 +7,7 @@ SIM := $(CELLS:%=build/sim/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists setup test check sine clean
+.PHONY: all netlists setup test check convert clean
 all: netlists
 
 netlists: $(LVS) $(SIM)
@@ -37,9 +37,9 @@ check: setup
 	$(MAKE) test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# The modulator converting a -6 dBFS sine at typical, as transistors
-sine: setup netlists
-	signoff sim signoff/reuna_trim.toml sdm_sine --corner tt
+# The transistor modulator converting +0.25 V at typical
+convert: setup netlists
+	signoff sim signoff/reuna_trim.toml sdm_dc --corner tt
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-reuna-trim modulator with CAL high at trim codes 0 and 63
+reuna-trim modulator with CAL high at a fixed trim code
 .include $ROOT/benches/sdm_env.spice
 
 * +0.25 V at the input must not reach the integrator while CAL is high
@@ -6,20 +6,21 @@ Vinp inp_s 0 0.725
 Vinn inn_s 0 0.475
 Vcal cal_s 0 {vddd}
 
-* code 0 for the first window, code 63 from clock 280 on
-.param first=24 counted=256 wait=16
-.param tswitch={tclk+(first+counted)*period+period/4}
-Vt5 t5_s 0 PWL(0 0 {tswitch} 0 {tswitch+2n} {vddd})
-Vt4 t4_s 0 PWL(0 0 {tswitch} 0 {tswitch+2n} {vddd})
-Vt3 t3_s 0 PWL(0 0 {tswitch} 0 {tswitch+2n} {vddd})
-Vt2 t2_s 0 PWL(0 0 {tswitch} 0 {tswitch+2n} {vddd})
-Vt1 t1_s 0 PWL(0 0 {tswitch} 0 {tswitch+2n} {vddd})
-Vt0 t0_s 0 PWL(0 0 {tswitch} 0 {tswitch+2n} {vddd})
+* trim code {code}, bit by bit
+Vt5 t5_s 0 {vddd*(floor(code/32)-2*floor(code/64))}
+Vt4 t4_s 0 {vddd*(floor(code/16)-2*floor(code/32))}
+Vt3 t3_s 0 {vddd*(floor(code/8)-2*floor(code/16))}
+Vt2 t2_s 0 {vddd*(floor(code/4)-2*floor(code/8))}
+Vt1 t1_s 0 {vddd*(floor(code/2)-2*floor(code/4))}
+Vt0 t0_s 0 {vddd*(code-2*floor(code/2))}
 
+* 24 clocks of lead-in, then 256 counted
+.param first=24 counted=256
 .save v(d)
-.tran 1n {tclk+(first+2*counted+wait)*period}
+.tran 1n {tclk+(first+counted)*period} 0 20n
 .control
 run
 wrdata d.txt v(d)
+quit
 .endc
 .end

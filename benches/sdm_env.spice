@@ -7,14 +7,14 @@
 Vdda vdda 0 PWL(0 0 1u {vdd})
 Vddd vddd 0 PWL(0 0 1u {vddd})
 
-* REFERENCES, 10 ohm and 1 nF
-Vrefp refp_s 0 0.85
+* REFERENCES, 10 ohm and 1 nF, ramped with the supplies
+Vrefp refp_s 0 PWL(0 0 1u 0.85)
 Rrefp refp_s vrefp 10
 Crefp vrefp 0 1n
-Vrefn refn_s 0 0.35
+Vrefn refn_s 0 PWL(0 0 1u 0.35)
 Rrefn refn_s vrefn 10
 Crefn vrefn 0 1n
-Vcm cm_s 0 0.6
+Vcm cm_s 0 PWL(0 0 1u 0.6)
 Rcm cm_s vcm 10
 Ccm vcm 0 1n
 

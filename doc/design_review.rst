@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, with short runs of the ideal loop equations and no circuit simulation. A second set of cases was raised later by reading the plan and the specification. Each case below held for the plan as it stood. The last column names the bench or row that covers it, or the pending entry that will.
 
+One change to the plan came out of the first modulator runs. The six second-integrator switches near 0.6 V became long-channel transmission gates instead of bootstrapped switches, and so did the CMFB switches near 0.6 V. That change was reviewed the same way by a reviewer who saw only the requirements, the plan and the change, with short simulations of the switches, the clock edges and the ideal loop. Its cases are the last rows of the table.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 8 32 30
@@ -67,3 +69,11 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - serious
      - CMFB switches near 0.6 V are long-channel transmission gates (L = 1 um). The threshold falls with channel length in this kit, and in a one-off DC run at ss_cold during design (schematic devices, not kept as a bench) such a gate measured 6.4 kohm at 0.6 V against 17 kohm for a minimum-length one.
      - Rows ota1_cm and ota2_cm at ss_cold, from a supply ramp.
+   * - The PMOS halves of the new y1 sampling gates were driven by P1B, which opens about 0.25 ns before the top-plate switch. Above y1 = 0.7 V the NMOS half is nearly off, so Cs2 kept a signal-dependent share of the PMOS charge, a +6 % gain error and +-3.2 mV of nonlinearity from y1 to y2 at ss_cold.
+     - minor
+     - clkgen brings out P1DB and P2DB, the complements of the delayed phases, and the PMOS halves follow them, so both halves open after the top plates. The reviewer's simulation of this fix gave a gain of 0.9998 and +-0.6 mV.
+     - Row clkgen_nonoverlap, whose bench now includes P1DB and P2DB among the phase signals.
+   * - Removing six bootstrapped switches saves about 17 % of the devices, while the modulator runs about ten times over its CPU budget.
+     - minor
+     - Kept for the devices it saves. The CPU budget has its own entry.
+     - doc/simulation_time.md; pending entry for conversion_sine.

@@ -27,12 +27,6 @@ def ones(args):
         print(f"ones{index} = {value}")
     if args.expect is not None:
         print(f"ones_error = {counts[0] - args.expect}")
-    if args.pair:
-        if len(counts) != 2:
-            raise TraceError("--pair needs exactly two windows")
-        half = args.count[0] // 2
-        print(f"mid_error = {(counts[0] + counts[1]) / 2 - half:g}")
-        print(f"trim_rise = {counts[1] - counts[0]}")
 
 
 def sndr(args):
@@ -51,7 +45,6 @@ def main(argv=None):
     parser.add_argument("--count", type=int, action="append", default=[])
     parser.add_argument("--threshold", type=float, required=True)
     parser.add_argument("--expect", type=int)
-    parser.add_argument("--pair", action="store_true", help="two windows: mid_error and trim_rise")
     parser.add_argument("--tone", type=float)
     parser.add_argument("--band", type=float, default=20e3)
     args = parser.parse_args(argv)

@@ -75,16 +75,15 @@ def test_cli_ones_error(monkeypatch, capsys):
     assert figures["ones_error"] == "0"
 
 
-def test_cli_pair_in_both_orders(monkeypatch, capsys):
+def test_cli_windows_in_both_orders(monkeypatch, capsys):
     common = ["--period", "200e-9", "--start", "100e-9", "--start", "25.7e-6",
-              "--count", "128", "--count", "128", "--threshold", "0.6", "--pair"]
+              "--count", "128", "--count", "128", "--threshold", "0.6", "--expect", "64"]
     status, rising, _ = run_cli(monkeypatch, capsys, "ones", "--trace", "ones_32_then_96.txt", *common)
     assert status == 0
-    assert (rising["ones0"], rising["ones1"]) == ("32", "96")
-    assert (rising["trim_rise"], rising["mid_error"]) == ("64", "0")
+    assert (rising["ones0"], rising["ones1"], rising["ones_error"]) == ("32", "96", "-32")
     status, falling, _ = run_cli(monkeypatch, capsys, "ones", "--trace", "ones_96_then_32.txt", *common)
     assert status == 0
-    assert (falling["trim_rise"], falling["mid_error"]) == ("-64", "0")
+    assert (falling["ones0"], falling["ones1"], falling["ones_error"]) == ("96", "32", "32")
 
 
 def test_cli_truncated_fails(monkeypatch, capsys):

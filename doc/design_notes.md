@@ -1,0 +1,34 @@
+# Design notes
+
+Failures met while designing, each with its cause and fix. Figures come from schematic runs with wire loads unless a note says otherwise.
+
+## Modulator and integrators
+
+- **Reference pins forward-biased the DAC switch wells at power-up.** The first modulator deck held VREFP at 0.85 V while VDDD ramped from 0, so the PMOS reference switches' wells conducted about 150 uA from VREFP into VDDD, and the initial operating point needed gmin stepping. Fix: the deck ramps the references and VCM with the supplies, as an on-chip reference buffer would.
+- **Decks ran their analysis twice.** In batch mode ngspice runs a deck's analyses after its control block, so a `.control` block that calls `run` simulated everything a second time. Fix: every control block that calls `run` ends with `quit`.
+- **The modulator simulated at about 12 s of CPU per clock.** The cost is device evaluation (PSP103 through OSDI, about 3 ms per Newton iteration for about 350 MOSFETs), and most time points cluster in the first 5 ns after each clock edge, where the clock generator's cascaded edges sit. See doc/simulation_time.md for the measurements and what was tried.
+- **Six bootstrapped switches in the second integrator cost 60 devices for 0.25 pF capacitors.** Threshold falls with channel length in this kit, so a long-channel transmission gate conducts at 0.6 V at ss_cold. Fix: the y1 sample and the VCM connections of Cs2 and Cd2 are transmission gates with L = 1 um. The four Cs1 switches stay bootstrapped.
+- **The first transmission gates broke bottom-plate sampling in the second integrator.** Their PMOS halves ran on P1B and P2B, which open about 0.25 ns before the top-plate switches, and above y1 = 0.7 V the NMOS half alone cannot pull back the charge, so y1 reached y2 with about 6 % extra gain and a few mV of nonlinearity (found by the review of the change, simulated at ss_cold). Fix: clkgen brings out P1DB and P2DB, the complements of the delayed phases, for the PMOS halves.
+
+## ota2
+
+- **Gain was only 41 dB in the first cut.** The NMOS sinks (L = 1 um at 0.3 V Vds) and cascodes (L = 0.5 um) set a low output resistance, and 47 fF CMFB refresh capacitors loaded each output like a 4.2 Mohm resistor. Fix: sinks at L = 2 um, cascodes at L = 1 um, refresh capacitors of 30 fF, input pair at W = 10 um. Gain is now 45 to 46.5 dB (open-loop ramp with the CMFB clocked).
+- **The first gain measurement was wrong.** A closed-loop ramp sampled at arbitrary clock phases read 25 to 40 dB because samples landed on switching edges. Fix: an open-loop slow ramp sampled in the non-overlap gap.
+- **Voltage injection reads phase margin about 1 degree high.** The gate capacitance is about 2 % of the network capacitance, which adds phase lead at the top tones. Kept, because the error is small against the margin.
+
+## comp
+
+- **The comparator had about 0.9 mV of hysteresis.** The NAND SR latch sat directly on the latch output nodes and loaded them by the stored bit. Fix: inverter buffers on both latch nodes and a NOR SR latch.
+- **The tail ran 10.1 uA instead of 8 uA.** The mirror used a 1.25 um single-finger diode against a 5 um single-finger tail, and narrow-width threshold shift skewed the ratio. Fix: the tail is four 1.25 um fingers.
+- **Offset sigma was 3.0 mV (worst 7.3 mV of 20 samples).** Fix: input pair to 16 um2 and latch inputs to 8 um, which gives sigma 2.3 mV and worst 5.5 mV.
+
+## bias, trimdac, clkgen
+
+- **The start-up kick stayed on at ss_cold.** The sense NMOS (L = 0.5 um) barely conducted with VN at 0.38 V. Fix: the sense device copies the core diode and the pull-up is weaker.
+- **The start-up pull-up drew 0.29 uA once running.** Fix: two 0.15/20 um PMOS in series with their gates on VN, 29 to 95 nA.
+- **Output mirrors came out 12 % high** because the core runs at 0.3 V Vds and the outputs near 0.65 V. Fix: output width set by ratio to give 10.0 uA at tt.
+- **The first PTAT plus CTAT trim reference tracked only the three sign-off corners.** With the CTAT device at core density, the spread of Iu/gm1 over seven process and temperature points was 1.25 to 1.29. Fix: the CTAT device runs at 1 uA in deep weak inversion, which gives 1.13.
+- **The trim step had a gap at the MSB at ss_cold** (0.766 mV at 31 to 32 against 0.833 mV elsewhere), because equal steering switches left the MSB source short of headroom. Fix: steering switch width scales with the bit.
+- **clkgen non-overlap was 0.93 ns at tt.** The feedback delay was too short. Fix: delay inverters at L = 1.4 um.
+- **The CAL latch keeper was non-inverting** (fed from CALQ), found in the netlist before simulation. Fix: fed from CALB.
+- **A start-up time printed as -0** read as negative. Fix: the bench adds 0.
