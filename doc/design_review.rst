@@ -55,8 +55,8 @@ One change to the plan came out of the first modulator runs. The six second-inte
      - Model run at -1 dBFS for the datasheet (pending).
    * - No transistor run raises CAL or moves the trim code, so crossed trim outputs or wrong CAL gating pass every bench and leave 24 mV on silicon.
      - serious
-     - A transistor run of the modulator with CAL high and +0.25 V at the input, at codes 0 and 63.
-     - Rows cal_path_mid and cal_path_trim (sdm_cal) at every corner.
+     - A transistor run of the modulator with CAL high and +0.25 V at the input, at codes 0 and 63. The input must not show, and the count must sit about 6 below 128 at code 0 and about 6 above at code 63.
+     - Rows cal_code0 and cal_code63 (sdm_cal) at every corner.
    * - Phase margin is read in phase 2 only, but in phase 1 the feedback factor rises to 0.94 with a lighter load, and a 60 degree margin can fall to about 44 degrees.
      - serious
      - Both OTAs are measured in their phase-1 and phase-2 configurations and the lower margin is reported.

@@ -16,11 +16,16 @@ Failures met while designing, each with its cause and fix. Figures come from sch
 - **The first gain measurement was wrong.** A closed-loop ramp sampled at arbitrary clock phases read 25 to 40 dB because samples landed on switching edges. Fix: an open-loop slow ramp sampled in the non-overlap gap.
 - **Voltage injection reads phase margin about 1 degree high.** The gate capacitance is about 2 % of the network capacitance, which adds phase lead at the top tones. Kept, because the error is small against the margin.
 
+- **With the real bias, ota2 lost 8 dB of gain and most of its low-side swing at ff_hot.** The NMOS cascode gate sits at VBN plus the bias current times R1, and the constant-gm bias doubles that drop from ss_cold to ff_hot (0.22 to 0.46 V), leaving the cascode 0.14 V at ff_hot (37 dB at mid-scale, range 0.52 to 0.67 V). Fix: R1 from 63 to 34 kohm, which gives 43.8 to 45.5 dB over 0.47 to 0.73 V at every corner.
+
 ## comp
 
 - **The comparator had about 0.9 mV of hysteresis.** The NAND SR latch sat directly on the latch output nodes and loaded them by the stored bit. Fix: inverter buffers on both latch nodes and a NOR SR latch.
 - **The tail ran 10.1 uA instead of 8 uA.** The mirror used a 1.25 um single-finger diode against a 5 um single-finger tail, and narrow-width threshold shift skewed the ratio. Fix: the tail is four 1.25 um fingers.
 - **Offset sigma was 3.0 mV (worst 7.3 mV of 20 samples).** Fix: input pair to 16 um2 and latch inputs to 8 um, which gives sigma 2.3 mV and worst 5.5 mV.
+
+- **comp_tb stopped with "timestep too small" at ss_cold once the real bias was in.** With exactly zero input the noiseless latch sat at its balance point, both nodes at 0.56 V, and the solver failed at the first full-supply strobe. Fix: the bench's tracking level starts at 1 mV, which the search removes in its first steps.
+- **An idle-current measure through `par()` failed**, because the internal vector it makes is not in the deck's save list. Fix: measure the sense source's current directly and scale it.
 
 ## bias, trimdac, clkgen
 
