@@ -1,0 +1,56 @@
+ota1 DC gain in transient with both CMFB loops clocked
+
+.param tclk=195.3125n vswing=0.4
+
+* SUPPLIES
+Vdda vdda 0 PWL(0 0 1u {vdd})
+Vddd vddd 0 PWL(0 0 1u {vddd})
+Vota vdda vdda_ota 0
+Vcm vcmsrc 0 0.6
+Rcm vcmsrc vcm 10
+Ccm vcm 0 1n
+
+* BIAS AND TRIM AT CODE 32
+xbias ib iota2 icomp itrim vdda 0 bias
+xload2 iota2 iota2 vdda vdda sg13_lv_pmos w=20u l=1u ng=4
+xload3 icomp icomp vdda vdda sg13_lv_pmos w=20u l=1u ng=4
+Rhi vddd hi 1k
+Rlo lo 0 1k
+xdac itrim lo lo lo lo lo hi trimp trimn vdda vddd 0 trimdac
+
+* CLOCK PHASES
+Vp1 p1s 0 PULSE(0 {vddd} {1u+2n} 1n 1n {tclk/2-4n} {tclk})
+Vp1b p1bs 0 PULSE({vddd} 0 {1u+2n} 1n 1n {tclk/2-4n} {tclk})
+Vp2 p2s 0 PULSE(0 {vddd} {1u+tclk/2+2n} 1n 1n {tclk/2-4n} {tclk})
+Vp2b p2bs 0 PULSE({vddd} 0 {1u+tclk/2+2n} 1n 1n {tclk/2-4n} {tclk})
+Rp1 p1s p1 50
+Rp1b p1bs p1b 50
+Rp2 p2s p2 50
+Rp2b p2bs p2b 50
+
+* SLOW RESISTIVE LOOP
+* The input CM of 0.1 V puts the gates at 0.35 V with the outputs at 0.6 V.
+Vsp sp 0 PWL(0 0.1 1u 0.1 24u 0.1 25u {0.1+vswing/2} 45u {0.1+vswing/2} 46u {0.1-vswing/2})
+Vsn sn 0 PWL(0 0.1 1u 0.1 24u 0.1 25u {0.1-vswing/2} 45u {0.1-vswing/2} 46u {0.1+vswing/2})
+Rinp sp inp 1meg
+Rinn sn inn 1meg
+Rfp outn inp 1meg
+Rfn outp inn 1meg
+Clp outp 0 2p
+Cln outn 0 2p
+
+xdut inp inn outp outn vcm ib trimp trimn p1 p1b p2 p2b vdda_ota vddd 0 ota1
+
+.save v(inp) v(inn) v(outp) v(outn) i(vota)
+.tran 2n 66u 0 5n
+
+* AVERAGES OVER WHOLE CLOCKS
+.meas tran vin_a avg par('v(inp)-v(inn)') from={44u-64*tclk} to=44u
+.meas tran vout_a avg par('v(outp)-v(outn)') from={44u-64*tclk} to=44u
+.meas tran vin_b avg par('v(inp)-v(inn)') from={65u-64*tclk} to=65u
+.meas tran vout_b avg par('v(outp)-v(outn)') from={65u-64*tclk} to=65u
+.meas tran vcm_out avg par('(v(outp)+v(outn))/2') from={65u-64*tclk} to=65u
+.meas tran idd avg i(vota) from={24u-64*tclk} to=24u
+.meas tran gain_db param='20*log10(abs((vout_a-vout_b)/(vin_a-vin_b)))'
+.meas tran supply_ua param='idd*1e6'
+.end

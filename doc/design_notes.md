@@ -10,6 +10,19 @@ Failures met while designing, each with its cause and fix. Figures come from sch
 - **Six bootstrapped switches in the second integrator cost 60 devices for 0.25 pF capacitors.** Threshold falls with channel length in this kit, so a long-channel transmission gate conducts at 0.6 V at ss_cold. Fix: the y1 sample and the VCM connections of Cs2 and Cd2 are transmission gates with L = 1 um. The four Cs1 switches stay bootstrapped.
 - **The first transmission gates broke bottom-plate sampling in the second integrator.** Their PMOS halves ran on P1B and P2B, which open about 0.25 ns before the top-plate switches, and above y1 = 0.7 V the NMOS half alone cannot pull back the charge, so y1 reached y2 with about 6 % extra gain and a few mV of nonlinearity (found by the review of the change, simulated at ss_cold). Fix: clkgen brings out P1DB and P2DB, the complements of the delayed phases, for the PMOS halves.
 
+## ota1
+
+- **A finger wider than about 10 um gave far too little current** (27.5 um in one finger gave 11 uA where 55 uA was expected). Fix: fingers of 5 um or less through ng.
+- **The second stage ran at 180 to 240 uA instead of 125 uA.** The SC CMFB sets a level shift, not an integral, so a first-stage load in triode and replicas with other finger widths and no trim current moved the operating point. Fix: the load sits in saturation, and the replicas use matched fingers and count the trim current.
+- **The Ahuja inner loop peaked near 450 MHz** in the light phase-1 network with only parasitic capacitance at the first-stage outputs. Fix: the 0.6 pF CMFB sense capacitors there also lower the inner loop's bandwidth.
+- **Flicker noise against stability.** A 60 um2 pair gave 13 to 16 uV in 20 kHz, and pairs above about 150 um2 take the margin under 55 degrees with Cc = 1.4 pF. The first cut keeps 150 um2 with degenerated loads, and the flicker row is pending.
+- **The kit's PMOS thermal noise factor is about 1.4 at this bias**, not the 2/3 of the budget (single-device .noise run), so the thermal row misses at tt and ff_hot with the plan's gm1.
+- **Gate-leakage shot noise dominated .noise below 10 kHz** with a high-impedance gate path in the bench. An SC input looks like about 78 kohm, so the bench AC-shorts the gates and holds them at 0.35 V through 1 Mohm.
+- **Voltage injection alone read a loop gain of 1.04 to 1.10 at 200 to 307 MHz** in the phase-1 network, where the true loop gain is 0.1 to 0.2, because the gates load the feedback node. Fix: ota1_ac combines voltage and current injection (Middlebrook).
+- **20 Mohm DC paths left the bench's virtual grounds at 0.48 to 0.59 V.** Fix: 200 kohm paths, switched out five clocks before the step in ota1_settle.
+- **With the real bias, the input pair and the NMOS cascode left saturation at ff_hot** (114 and 61 mV across them, 63 dB of gain), because the first-stage output level falls 0.11 V from ss_cold to ff_hot while the bias string's cascode source rises 1.4 times. Fix: the pair's well on VDDA (80 mV more at the tail), a shorter cascode resistor with a wider replica, and 2 kohm load degeneration. Gain is now 69 to 71 dB.
+- **ss_cold settling is 87 ns (open).** The output common mode sits about 70 mV low after the step and a 125 MHz ring decays slowly. With an ideal 10 uA bias it settles in 61 ns, and with an ideal 6.34 uA bias in 87 ns, so the 0.63 times current of the constant-gm bias at ss_cold across all of ota1's bias branches causes it.
+
 ## ota2
 
 - **Gain was only 41 dB in the first cut.** The NMOS sinks (L = 1 um at 0.3 V Vds) and cascodes (L = 0.5 um) set a low output resistance, and 47 fF CMFB refresh capacitors loaded each output like a 4.2 Mohm resistor. Fix: sinks at L = 2 um, cascodes at L = 1 um, refresh capacitors of 30 fF, input pair at W = 10 um. Gain is now 45 to 46.5 dB (open-loop ramp with the CMFB clocked).
