@@ -39,3 +39,8 @@ Rt0 t0_s t0 1k
 * MODULATOR, bit into the next stage's input
 xdut vdda vddd 0 clk vinp vinn vrefp vrefn vcm cal t5 t4 t3 t2 t1 t0 d sdm
 Cd d 0 20f
+
+* SOLVER
+* With the default vntol and abstol, sdm_cal at code 0 stopped with "timestep too small" at a
+* clock edge 98 clocks in; these settings gave the same bits and y2 within 0.03 mV.
+.option itl4=100 vntol=1e-5 abstol=1e-11
