@@ -17,7 +17,7 @@ Vt0 t0_s 0 {vddd*(code-2*floor(code/2))}
 * 24 clocks of lead-in, then 256 counted
 .param first=24 counted=256
 .save v(d)
-.tran 1n {tclk+(first+counted)*period} 0 20n
+.tran 1n {tclk+(first+counted)*period}
 .control
 run
 wrdata d.txt v(d)

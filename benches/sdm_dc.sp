@@ -15,7 +15,7 @@ Vt0 t0_s 0 0
 * 24 clocks of lead-in, then 256 counted
 .param first=24 counted=256
 .save v(d) i(vdda) i(vddd)
-.tran 1n {tclk+(first+counted)*period} 0 20n
+.tran 1n {tclk+(first+counted)*period}
 .meas tran idda avg i(vdda) from={tclk+first*period} to={tclk+(first+counted)*period}
 .meas tran iddd avg i(vddd) from={tclk+first*period} to={tclk+(first+counted)*period}
 .meas tran power_mw param='-1e3*(vdd*idda+vddd*iddd)'

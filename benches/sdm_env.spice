@@ -41,6 +41,8 @@ xdut vdda vddd 0 clk vinp vinn vrefp vrefn vcm cal t5 t4 t3 t2 t1 t0 d sdm
 Cd d 0 20f
 
 * SOLVER
-* With the default vntol and abstol, sdm_cal at code 0 stopped with "timestep too small" at a
-* clock edge 98 clocks in; these settings gave the same bits and y2 within 0.03 mV.
+* Runs stopped with "timestep too small" right at a clock edge, tens of clocks in, when the
+* maximum step was 20 ns (which raises ngspice's smallest step with it) or with the default
+* vntol and abstol. The decks keep the 1 ns maximum step that tstep gives, and these settings
+* gave the same bits and y2 within 0.03 mV over 108 clocks.
 .option itl4=100 vntol=1e-5 abstol=1e-11

@@ -15,7 +15,7 @@ Vt0 t0_s 0 0
 * 64 clocks of lead-in, then 4096 recorded
 .param first=64 counted=4096
 .save v(d)
-.tran 1n {tclk+(first+counted)*period} 0 20n
+.tran 1n {tclk+(first+counted)*period}
 .control
 run
 wrdata d.txt v(d)
