@@ -1,6 +1,7 @@
 """SNDR of a single-bit stream in a band."""
 
 import numpy as np
+from scipy.signal import windows
 
 
 def bits_to_levels(bits):
@@ -31,7 +32,7 @@ def sndr_db(samples, sample_rate, tone_hz, band_hz):
     if not 3 <= tone_bin <= band_bin - 2:
         raise ValueError(f"tone bin {tone_bin} is not inside the band of {band_bin} bins")
 
-    window = np.hanning(count + 1)[:count]
+    window = windows.hann(count, sym=False)
     spectrum = np.abs(np.fft.rfft(samples * window)) ** 2
     signal_bins = [tone_bin - 1, tone_bin, tone_bin + 1]
     noise_bins = [k for k in range(2, band_bin + 1) if k not in signal_bins]

@@ -5,7 +5,6 @@ set -euo pipefail
 # DEBIAN PACKAGES
 missing=()
 command -v make >/dev/null || missing+=(make)
-command -v rsync >/dev/null || missing+=(rsync)
 if [ ${#missing[@]} -gt 0 ]; then
   apt-get update -qq
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from idealloop import ideal_loop
 from reuna.spectrum import bits_to_levels, sndr_db
 
 RATE = 5.12e6
@@ -59,29 +60,14 @@ def test_levels():
         bits_to_levels([1, 2])
 
 
-def ideal_second_order(amplitude, tone_bin, count):
-    """Boser-Wooley loop with the plan's weights (1/3, 1/3; 1/6, 1/9), delaying integrators."""
-    index = np.arange(count)
-    x = amplitude * np.sin(2 * np.pi * tone_bin * index / count)
-    y1 = y2 = 0.0
-    bits = np.zeros(count, dtype=int)
-    for n in range(count):
-        bit = 1 if y2 > 0 else 0
-        feedback = 2 * bit - 1
-        y2 = y2 + y1 / 6 - feedback / 9
-        y1 = y1 + (x[n] - feedback) / 3
-        bits[n] = bit
-    return bits
-
-
 def test_ideal_loop_at_minus_six_dbfs():
     # The plan quotes 83.5 to 85 dB for the ideal loop over tones at -6 dBFS
-    bits = ideal_second_order(0.5, 5, 4096)
+    bits = np.array(ideal_loop(0.5, 5, 4096))
     measured = sndr_db(bits_to_levels(bits), RATE, 5 * RATE / 4096, BAND)
     assert 78 < measured < 95
 
 
 def test_ideal_loop_follows_a_dc_input():
     count = 4096
-    bits = ideal_second_order(0.0, 5, count)
+    bits = np.array(ideal_loop(0.0, 5, count))
     assert abs(bits.sum() - count / 2) < 8

@@ -17,7 +17,7 @@ The figures below come from the sdm_dc deck as signoff writes it at tt (schemati
 
 Matrix load, which is device evaluation, took 46 of the 52 s of run B, about 3.4 ms per iteration or 12 us per PSP103 evaluation through OSDI. Factoring and solving took under 4 s. Of the accepted time points, about three quarters fall in the first 5 ns after each clock edge, where the clock generator's cascaded edges, the comparator's regeneration and the bootstrapped switches move one after another. Run F shows that an ideal clock would still leave about 2.5 s per clock.
 
-Looser tolerances are not free. Over 40 clocks at +0.25 V (sdm_dc cut to 40 clocks at tt, with y1 and y2 saved), a maximum step of 20 ns instead of 1 ns moved y1 at the end of phase 2 by at most 0.04 mV and gave the same 40 bits, while reltol 1e-3 with the settings of run E gave other bits from clock 16 on and a y1 up to 0.39 V away. The decks therefore keep reltol 1e-4 with gear. The 20 ns maximum step was dropped again, because with it runs stopped with "timestep too small" right at a clock edge (sdm_cal at code 0 at tt after 98 clocks, sdm_dc at ss_cold after 16), and ngspice ties its smallest step to the maximum step. With the 1 ns maximum step those 40 clocks took 100055 Newton iterations, about 2500 a clock, or 7 to 8 s of CPU a clock on this machine. At that rate the 4160 clocks of sdm_sine need about 7 hours, and CI has 2 hours in all. The 280-clock decks (sdm_dc, and sdm_cal at each trim code) take about 30 to 40 minutes each and run in parallel.
+Looser tolerances are not free. Over 40 clocks at +0.25 V (sdm_dc cut to 40 clocks at tt, with y1 and y2 saved), a maximum step of 20 ns instead of 1 ns moved y1 at the end of phase 2 by at most 0.04 mV and gave the same 40 bits, while reltol 1e-3 with the settings of run E gave other bits from clock 16 on and a y1 up to 0.39 V away. The decks therefore keep reltol 1e-4 with gear. The 20 ns maximum step was dropped again, because with it runs stopped with "timestep too small" right at a clock edge (sdm_cal at code 0 at tt after 98 clocks, sdm_dc at ss_cold after 16), and ngspice ties its smallest step to the maximum step. With the 1 ns maximum step those 40 clocks took 100055 Newton iterations, about 2500 a clock, or 7 to 8 s of CPU a clock on this machine. At that rate the 4160 clocks of sdm_sine need about 7 hours, and CI has 2 hours in all. The 280-clock decks (sdm_dc, and sdm_cal at each trim code) take about 40 minutes each, and signoff runs them in parallel.
 
 ## What was tried
 
