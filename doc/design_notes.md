@@ -7,6 +7,7 @@ Failures met while designing, each with its cause and fix. Figures come from sch
 - **Reference pins forward-biased the DAC switch wells at power-up.** The first modulator deck held VREFP at 0.85 V while VDDD ramped from 0, so the PMOS reference switches' wells conducted about 150 uA from VREFP into VDDD, and the initial operating point needed gmin stepping. Fix: the deck ramps the references and VCM with the supplies, as an on-chip reference buffer would.
 - **Decks ran their analysis twice.** In batch mode ngspice runs a deck's analyses after its control block, so a `.control` block that calls `run` simulated everything a second time. Fix: every control block that calls `run` ends with `quit`.
 - **The modulator simulated at about 12 s of CPU per clock.** The cost is device evaluation (PSP103 through OSDI, about 3 ms per Newton iteration for about 350 MOSFETs), and most time points cluster in the first 5 ns after each clock edge, where the clock generator's cascaded edges sit. See doc/simulation_time.md for the measurements and what was tried.
+- **Modulator runs stopped with "timestep too small" right at a clock edge** (sdm_cal at code 0 at tt after 98 clocks, sdm_dc at ss_cold after 16), trouble reported at the reference node. Both runs used a 20 ns maximum step, and ngspice sets its smallest step at 1e-11 of the maximum step, so the 2.5e-20 s step that it needed at the edge was refused. Fix: the decks keep the 1 ns maximum step that tstep gives, with itl4 = 100, vntol = 10 uV and abstol = 10 pA, which over 108 clocks gave the same bits and y2 within 0.03 mV as the defaults.
 - **Six bootstrapped switches in the second integrator cost 60 devices for 0.25 pF capacitors.** Threshold falls with channel length in this kit, so a long-channel transmission gate conducts at 0.6 V at ss_cold. Fix: the y1 sample and the VCM connections of Cs2 and Cd2 are transmission gates with L = 1 um. The four Cs1 switches stay bootstrapped.
 - **The first transmission gates broke bottom-plate sampling in the second integrator.** Their PMOS halves ran on P1B and P2B, which open about 0.25 ns before the top-plate switches, and above y1 = 0.7 V the NMOS half alone cannot pull back the charge, so y1 reached y2 with about 6 % extra gain and a few mV of nonlinearity (found by the review of the change, simulated at ss_cold). Fix: clkgen brings out P1DB and P2DB, the complements of the delayed phases, for the PMOS halves.
 
