@@ -95,19 +95,20 @@ def test_cli_truncated_fails(monkeypatch, capsys):
     assert "ends" in err
 
 
+def run_sndr(monkeypatch, capsys, tone):
+    return run_cli(monkeypatch, capsys, "sndr", "--trace", "ideal_sine_4096.txt", "--period", "195.3125e-9",
+                   "--start", "100e-9", "--count", "4096", "--threshold", "0.6", "--tone", tone)
+
+
 def test_cli_sndr_of_an_ideal_loop(monkeypatch, capsys):
     # -6 dBFS at 6.25 kHz through the ideal loop; the spectrum test holds the same bits at 78 to 95 dB
-    status, figures, _ = run_cli(monkeypatch, capsys, "sndr", "--trace", "ideal_sine_4096.txt",
-                                 "--period", "195.3125e-9", "--start", "100e-9", "--count", "4096",
-                                 "--threshold", "0.6", "--tone", "6250")
+    status, figures, _ = run_sndr(monkeypatch, capsys, "6250")
     assert status == 0
     assert 78 < float(figures["sndr_db"]) < 95
 
 
 def test_cli_sndr_off_bin_fails(monkeypatch, capsys):
-    status, figures, err = run_cli(monkeypatch, capsys, "sndr", "--trace", "ideal_sine_4096.txt",
-                                   "--period", "195.3125e-9", "--start", "100e-9", "--count", "4096",
-                                   "--threshold", "0.6", "--tone", "6000")
+    status, figures, err = run_sndr(monkeypatch, capsys, "6000")
     assert status != 0
     assert "sndr_db" not in figures
     assert "bin" in err
