@@ -78,7 +78,7 @@ The project needs the `signoff` command installed on the machine. It runs the be
 | cells/ | xschem schematics of the leaf cells, their wire-load tables, the bootsw symbol |
 | spice/ | sc1, sc2 (integrator capacitors and switches) and sdm (the modulator) |
 | benches/ | ngspice testbenches, one deck per bench |
-| reuna/ | bitstream measurements (ones count, SNDR), Python with numpy |
+| reuna/ | bitstream measurements (ones count, SNDR), Python with numpy and scipy |
 | tests/ | pytest tests of the measurements; tests/cases/ holds their inputs, tests/faults/ the planted faults |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | design review, design notes, simulation time |
