@@ -11,6 +11,8 @@ Failures met while designing, each with its cause and fix. Figures come from sch
 - **Six bootstrapped switches in the second integrator cost 60 devices for 0.25 pF capacitors.** Threshold falls with channel length in this kit, so a long-channel transmission gate conducts at 0.6 V at ss_cold. Fix: the y1 sample and the VCM connections of Cs2 and Cd2 are transmission gates with L = 1 um. The four Cs1 switches stay bootstrapped.
 - **The first transmission gates broke bottom-plate sampling in the second integrator.** Their PMOS halves ran on P1B and P2B, which open about 0.25 ns before the top-plate switches, and above y1 = 0.7 V the NMOS half alone cannot pull back the charge, so y1 reached y2 with about 6 % extra gain and a few mV of nonlinearity (found by the review of the change, simulated at ss_cold). Fix: clkgen brings out P1DB and P2DB, the complements of the delayed phases, for the PMOS halves.
 
+- **signoff refused the bootstrapped switch's row** because bootsw_tb never uses {vdd}: the switch runs from VDDD alone. Fix: the row's reason says that the switch has no VDDA and that each corner sets vddd equal to vdd.
+
 ## ota1
 
 - **A finger wider than about 10 um gave far too little current** (27.5 um in one finger gave 11 uA where 55 uA was expected). Fix: fingers of 5 um or less through ng.
