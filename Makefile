@@ -7,7 +7,7 @@ SIM := $(CELLS:%=build/sim/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists setup test check convert clean
+.PHONY: all netlists setup test check convert sine crossings offset clean
 all: netlists
 
 netlists: $(LVS) $(SIM)
@@ -40,6 +40,21 @@ check: setup
 # The transistor modulator converting +0.25 V at typical
 convert: setup netlists
 	signoff sim signoff/reuna_trim.toml sdm_dc --corner tt
+
+# LONG RUNS, outside CI, results recorded in doc/
+# The transistor sine record at tt, hours of CPU
+sine: setup netlists
+	$(PYTHON) scripts/sine_record.py
+
+# Each block's shortest bench at the corner crossings
+crossings: setup netlists
+	$(PYTHON) scripts/crossings.py
+
+# The first integrator's offset, 40 mismatch samples at each corner
+offset: setup netlists
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/long/offset.toml ota1_offset --corner $$corner --samples 40 -j 2 --out build/offset/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

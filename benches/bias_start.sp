@@ -18,19 +18,24 @@ xloadt itrim itrim st vdda sg13_lv_pmos w=8u l=8u ng=16
 
 .control
 run
+* A bias that never starts must void the run, so the first crossing of half the
+* nominal 10 uA is measured, and its absence leaves t_on undefined.
+meas tran t_on when i(Vm1)=5e-6 rise=1
 let iref = i(Vm1)
 let last = length(iref) - 1
 let final = iref[last]
 let outside = abs(iref - final) gt 0.05 * abs(final)
 let leave = vecmax(outside * time)
-let settle = (leave - v(ramp)[0] * 1e-6) * 1e6
+let ready = (leave gt t_on) * leave + (leave le t_on) * t_on
+let settle = (ready - v(ramp)[0] * 1e-6) * 1e6
 let start_us = settle * (settle gt 0) + 0
 let iota1_ua = final * 1e6
 let iota2_ua = i(Vm2)[last] * 1e6
 let icomp_ua = i(Vm3)[last] * 1e6
 let itrim_ua = i(Vmt)[last] * 1e6
 let supply_ua = -i(Vdda)[last] * 1e6
-print start_us iota1_ua iota2_ua icomp_ua itrim_ua supply_ua
+let on_us = t_on * 1e6
+print start_us on_us iota1_ua iota2_ua icomp_ua itrim_ua supply_ua
 quit
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with short runs of the ideal loop equations and no circuit simulation. A second set of cases was raised later by reading the plan and the specification. Each case below held for the plan as it stood. The last column names the bench or row that covers it, or the pending entry that will.
+The plan was reviewed before design work by reading and hand calculation, with short runs of the ideal loop equations and no circuit simulation. A second set of cases was raised later by reading the plan and the specification. A second round, after the first complete circuit, read the revised plan, the locked limits and the first circuit's decks and notes, and ran no simulation. Each case below held for the plan as it stood. The last column names the bench or row that covers it, or the pending entry that will.
 
 One change to the plan came out of the first modulator runs. The six second-integrator switches near 0.6 V became long-channel transmission gates instead of bootstrapped switches, and so did the CMFB switches near 0.6 V. That change was reviewed the same way by a reviewer who saw only the requirements, the plan and the change, with short simulations of the switches, the clock edges and the ideal loop. Its cases are the last rows of the table.
 
@@ -16,7 +16,7 @@ One change to the plan came out of the first modulator runs. The six second-inte
    * - One shared second-integrator capacitor for y1 and the DAC gives a path ratio of 1/3 where (1 - z^-1)^2 needs 1/2, and the ideal loop falls to 80.9 dB at 6.5 kHz.
      - serious
      - Separate Cd2 = 2/3 Cs2, weights 1/6 and 1/9, Cf2 = 1.5 pF (second integrator netlist). The SQNR is budgeted as the worst over a tone sweep.
-     - sdm_sine at 6.25 kHz on transistors; model_sndr (pending) for the worst of three tones.
+     - model_sndr (pending) for the worst of three tones; the transistor sine record at 6.25 kHz (`make sine`, outside CI).
    * - The first OTA's own thermal noise, 2kT(2/3)(nf)(beta)/Cc, was missing from the budget and took the worst tone to 77.9 dB.
      - serious
      - Cc = 1.4 pF, gm1 = 0.4 mS, nf held at 2 or below.
@@ -32,7 +32,7 @@ One change to the plan came out of the first modulator runs. The six second-inte
    * - The transistor sine record at 1 s of CPU per clock takes 70 minutes, and a shorter record leaves fewer in-band bins than a window's main lobe.
      - serious
      - 0.4 s per clock is a budget of the circuit and its decks. Decks save only D and supply currents. The record stays at 4096 clocks.
-     - sdm_sine, with its CPU time recorded in doc/simulation_time.md.
+     - Superseded by the second round (the record leaves CI). Its CPU time is recorded in doc/sine_record.md.
    * - A trim step proportional to temperature shrinks the range to +-18.9 mV at -40 C, and a +20 mV sample stops at code 63 with 1.1 mV left.
      - serious
      - The DAC unit current comes from a bias branch that tracks the input pair's gm.
@@ -76,4 +76,28 @@ One change to the plan came out of the first modulator runs. The six second-inte
    * - Removing six bootstrapped switches saves about 17 % of the devices, while the modulator runs about ten times over its CPU budget.
      - minor
      - Kept for the devices it saves. The CPU budget has its own entry.
-     - doc/simulation_time.md; pending entry for conversion_sine.
+     - doc/simulation_time.md.
+   * - The CI budget counted 18 of about 210 runs. With the 120 mismatch samples of the offset row, the block runs inside the model benches, about 75 short block runs, the planted faults and the ota1 configuration, one CI run needs at least 250 core-minutes at 2 s a clock.
+     - serious
+     - The plan budgets from a table of every run. The offset row takes one short transient a sample (30 s of CPU at most), the fault that must move a model figure aims at the SNDR row, and the ota1 configuration is counted.
+     - CI's time in the README and the measured time of every bench in doc/simulation_time.md.
+   * - The extracted ota1 nearly doubles the simulated devices. Magic extracts one device a finger, about 260 for ota1, which takes the modulator from about 295 devices to 510 and every ota1 bench about 3.3 times longer.
+     - serious
+     - The speed budget holds with the extracted ota1 in place. The project's own extracted netlist folds each device's fingers back into one instance and keeps every extracted capacitor.
+     - The side-by-side speed run with the extracted ota1 (`make speed`) and each bench's measured time.
+   * - The transistor sine row could never pass or stand at a release. Its 4160 clocks at 2 s a clock need 139 minutes against the bench's 30 and CI's 120, so it never yields a figure.
+     - serious
+     - The row is withdrawn from the specification's limits. The main function binds on transistors at tt in conversion_track (a 10 kHz sine, two 256-clock windows, ones against each window's mean input within 4 counts) and at every corner in conversion_dc. The 4096-clock record runs outside CI.
+     - Row conversion_track (sdm_track); the record of `make sine` in doc/sine_record.md.
+   * - The ota1 layout configuration's one row could not run on the real circuit. ota1_settle instantiates bias and trimdac, which either fail the row as cells without layouts or are undefined, and an ideal bias moves the figure from 87 ns to 61 ns at ss_cold.
+     - serious
+     - signoff/ota1.toml lists ota1 alone, and the ota1_settle deck includes the bias and trim DAC netlists itself. signoff drops those copies in the modulator's configuration, where both are listed cells.
+     - Row ota1_settle in signoff/ota1.toml, on the extracted layout.
+   * - The plan put every CMFB gate's PMOS half on P1DB and P2DB while ota1 and ota2 use P1B and P2B. Moving them would add 75 to 150 % to the load of P1DB and P2DB, which the non-overlap bench would not see.
+     - minor
+     - The plan now says that CMFB PMOS halves follow P1B and P2B, and only the second integrator's gates use the delayed complements. The circuit already did so.
+     - Row clkgen_nonoverlap.
+   * - No row held the transmission gates' conduction at ss, 1.14 V and -40 C, where the 1 um thresholds lie between 0.32 and 0.62 V (NMOS) and 0.48 and 0.59 V (PMOS) before body effect, against 0.54 V of drive at 0.6 V.
+     - minor
+     - An own row holds the larger gate's and the CMFB gate's on-resistance over 0.33 to 0.87 V at 20 kohm or less at every corner. 20 kohm with the largest sampled capacitor behind such a gate (0.3 pF) is a 6 ns time constant, 15 of them in the 90 ns phase.
+     - Row tg_ron (tg_tb) at every corner, and at the crossings (doc/crossings.md).

@@ -5,8 +5,11 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .bitstream import TraceError, load_trace, sample_bits
 from .spectrum import bits_to_levels, sndr_db
+from .track import sine_input, window_errors, worst
 
 
 def trace_path(name):
@@ -36,9 +39,27 @@ def sndr(args):
     print(f"sndr_db = {value:.2f}")
 
 
+def track(args):
+    if len(args.start) != 1 or not args.count:
+        raise TraceError("track takes one --start and a --count for each window")
+    if args.tone is None or args.amplitude is None or args.sine_start is None or args.lag is None:
+        raise TraceError("track needs --tone, --amplitude, --sine-start and --lag")
+    total = sum(args.count)
+    bits = read_bits(args, args.start[0], total)
+    reads = args.start[0] + args.period * np.arange(total)
+    inputs = sine_input(reads - args.lag * args.period, args.amplitude, args.tone, args.sine_start)
+    errors = window_errors(bits, args.count, inputs)
+    first = 0
+    for index, (count, error) in enumerate(zip(args.count, errors)):
+        print(f"ones{index} = {int(bits[first:first + count].sum())}")
+        print(f"error{index} = {error:.2f}")
+        first += count
+    print(f"window_error = {worst(errors):.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m reuna.cli")
-    parser.add_argument("figure", choices=["ones", "sndr"])
+    parser.add_argument("figure", choices=["ones", "sndr", "track"])
     parser.add_argument("--trace", default="d.txt", help="wrdata file in the run folder")
     parser.add_argument("--period", type=float, required=True)
     parser.add_argument("--start", type=float, action="append", default=[])
@@ -47,10 +68,15 @@ def main(argv=None):
     parser.add_argument("--expect", type=int)
     parser.add_argument("--tone", type=float)
     parser.add_argument("--band", type=float, default=20e3)
+    parser.add_argument("--amplitude", type=float, help="sine peak in full-scale units")
+    parser.add_argument("--sine-start", type=float, help="instant of the sine's phase 0, s")
+    parser.add_argument("--lag", type=float, help="periods from an input sample to the bit it makes")
     args = parser.parse_args(argv)
     try:
         if args.figure == "ones":
             ones(args)
+        elif args.figure == "track":
+            track(args)
         else:
             if args.tone is None or len(args.start) != 1 or len(args.count) != 1:
                 raise TraceError("sndr takes one --start, one --count and --tone")

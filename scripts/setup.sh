@@ -11,7 +11,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # PYTHON PACKAGES
-python3 -m pip install -q --disable-pip-version-check numpy scipy pytest
+python3 -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 
 # TOOLS THAT COME WITH THE MACHINE
 for tool in ngspice xschem signoff; do

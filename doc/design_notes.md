@@ -53,3 +53,4 @@ Failures met while designing, each with its cause and fix. Figures come from sch
 - **clkgen non-overlap was 0.93 ns at tt.** The feedback delay was too short. Fix: delay inverters at L = 1.4 um.
 - **The CAL latch keeper was non-inverting** (fed from CALQ), found in the netlist before simulation. Fix: fed from CALB.
 - **A start-up time printed as -0** read as negative. Fix: the bench adds 0.
+- **bias_start passed a bias that never started.** The start-up time was taken from the last moment the current lay outside 5 % of its final value, so a flat current read 0 us. Fix: the bench first measures the crossing of half the nominal 10 uA, and a current that never crosses it leaves that measure empty, which voids the run. The start-up time is the later of that crossing and the 5 % settling, less the ramp. We ran two copies once at tt, ss_cold and ff_hot with `signoff sim` (schematic netlists, 2026-12-21). With the core device XM2 removed the run is voided with "the measure t_on found nothing". With only the start-up device XM5 removed the bias still starts, at 0.38 us after a 1 us ramp at ss_cold against 0.09 us with it, and at 0 us at tt and ff_hot. The core's NMOS pair is 1 to 4 in width, so in weak inversion its loop gain is about 4 and the noiseless simulator leaves the zero-current state by leakage alone. The start-up device is kept, because on silicon a leakage path at VN can hold that state.
