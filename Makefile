@@ -3,7 +3,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
 LVS := $(CELLS:%=build/lvs/%.spice)
-SIM := $(CELLS:%=build/sim/%.spice)
+# ota1 is simulated from its extracted layout (make extracted), so it has no wire-load netlist
+SIM := $(filter-out build/sim/ota1.spice,$(CELLS:%=build/sim/%.spice))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -35,6 +36,7 @@ test: netlists
 # Everything CI runs: unit tests, then every sign-off configuration whole
 check: setup
 	$(MAKE) test
+	$(MAKE) extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # The transistor modulator converting +0.25 V at typical
@@ -43,18 +45,47 @@ convert: setup netlists
 
 # LONG RUNS, outside CI, results recorded in doc/
 # The transistor sine record at tt, hours of CPU
-sine: setup netlists
+sine: setup netlists extracted
 	$(PYTHON) scripts/sine_record.py
 
 # Each block's shortest bench at the corner crossings
-crossings: setup netlists
+crossings: setup netlists extracted
 	$(PYTHON) scripts/crossings.py
 
 # The first integrator's offset, 40 mismatch samples at each corner
-offset: setup netlists
+offset: setup netlists extracted
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/long/offset.toml ota1_offset --corner $$corner --samples 40 -j 2 --out build/offset/$$corner || exit 1; \
 	done
 
 clean:
 	rm -rf build
+
+# LAYOUT OF OTA1
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout extracted layout-png
+
+# Magic reads its script from stdin after an error, so stdin is closed to end it
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/ota1.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl < /dev/null > build/layout/ota1.log 2>&1
+	@test -s build/layout/ota1.gds || { tail -20 build/layout/ota1.log; echo "Magic wrote no layout for ota1"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/ota1.gds
+
+# Magic's own extraction (no project netlist), then one device per finger group
+extracted: layout build/lvs/ota1.spice
+	signoff extract signoff/ota1.toml ota1 -D folded= --out build/signoff/extract
+	$(PYTHON) scripts/fold_extracted.py build/extracted/ota1.spice build/extracted/ota1_folded.spice
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/ota1.gds doc/ota1_layout.png
+
+# SIMULATION SPEED
+.PHONY: speed
+
+# sdm_dc at tt for 40 clocks, commit b6031db against the work tree, run side by side
+speed: setup
+	bash scripts/speed.sh b6031db 40

@@ -1,4 +1,6 @@
 ota1 0.4 V differential step in the first integrator at trim codes 0, 32 and 63
+.include $ROOT/build/sim/bias.spice
+.include $ROOT/build/sim/trimdac.spice
 
 .param tclk=195.3125n tstep={1u+80*tclk+tclk/2+2n}
 
