@@ -62,8 +62,8 @@ C {devices/lab_pin.sym} 740 270 0 0 {name=l31 lab=PULL}
 C {devices/lab_pin.sym} 700 240 0 1 {name=l32 lab=VN}
 C {devices/lab_pin.sym} 740 210 0 0 {name=l33 lab=VDDA}
 C {devices/lab_pin.sym} 740 240 0 0 {name=l34 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 240 0 0 {name=M8 l=2u w=7.35u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {10 uA to ota1} 1040 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 240 0 0 {name=M8 l=2u w=3.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PTAT half of IOTA1, 5.2 uA at tt} 1040 290 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1100 210 0 0 {name=l35 lab=IOTA1}
 C {devices/lab_pin.sym} 1060 240 0 1 {name=l36 lab=VN}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l37 lab=VSS}
@@ -80,8 +80,8 @@ C {devices/lab_pin.sym} 1820 210 0 0 {name=l43 lab=ICOMP}
 C {devices/lab_pin.sym} 1780 240 0 1 {name=l44 lab=VN}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} 1820 240 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M11 l=2u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {PTAT share of the trim reference} -40 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M11 l=2u w=0.38u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PTAT share of the trim reference, 0.5 uA} -40 530 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l47 lab=ITRIM}
 C {devices/lab_pin.sym} -20 480 0 1 {name=l48 lab=VN}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l49 lab=VSS}
@@ -98,13 +98,23 @@ C {devices/lab_pin.sym} 740 450 0 0 {name=l55 lab=VG}
 C {devices/lab_pin.sym} 700 480 0 1 {name=l56 lab=VR}
 C {devices/lab_pin.sym} 740 510 0 0 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 740 480 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 480 0 0 {name=M14 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {forces Vgs of M13 onto R2} 1040 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 480 0 0 {name=M14 l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {forces Vgs of M13 onto R2, 2.2 uA} 1040 530 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1100 450 0 0 {name=l59 lab=ITRIM}
 C {devices/lab_pin.sym} 1060 480 0 1 {name=l60 lab=VG}
 C {devices/lab_pin.sym} 1100 510 0 0 {name=l61 lab=VR}
 C {devices/lab_pin.sym} 1100 480 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1440 480 0 0 {name=R2 w=0.5u l=310u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 480 0 0 {name=R2 w=0.5u l=207u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {CTAT share, Vgs over R2} 1400 530 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1440 450 0 0 {name=l63 lab=VR}
 C {devices/lab_pin.sym} 1440 510 0 0 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=M16 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CTAT half of IOTA1, 5.8 uA at tt, 6.9 uA at ss_cold} -40 770 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 690 0 0 {name=l65 lab=IOTA1}
+C {devices/lab_pin.sym} -20 720 0 1 {name=l66 lab=VG}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l67 lab=VRO}
+C {devices/lab_pin.sym} 20 720 0 0 {name=l68 lab=VSS}
+C {sg13g2_pr/rppd.sym} 360 720 0 0 {name=R3 w=0.5u l=77.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Vgs of M13 over R3, M14's current density} 320 770 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 360 690 0 0 {name=l69 lab=VRO}
+C {devices/lab_pin.sym} 360 750 0 0 {name=l70 lab=VSS}

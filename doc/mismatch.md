@@ -1,0 +1,31 @@
+# First-integrator offset under mismatch
+
+The trim DAC has to cover the offset that the first integrator shows at power-up. We measure that offset with the kit's statistical models in the first integrator as the modulator builds it: ota1 with the bias cell, the trim DAC at code 32 and sc1 (Cs1, Cf1, the bootstrapped CAL switches and the top-plate and reference switches).
+
+## Measurement
+
+The ota1_offset deck ramps the supplies and references from 0 V in 1 us and starts the clock at 1.2 us, so no operating point is needed. CAL is high, so both sampling capacitors take VCM in phase 1. The bit alternates 1, 0, 1, 0, so the reference charge cancels over each pair of clocks and only the offset is integrated. Every clock adds Cs1/Cf1 = 1/3 of the offset to y1, as it adds a third of the input, so the deck reads y1 at the end of phase 1 of clocks 8 and 12 and prints
+
+offset_mv = 3 (y1(12) - y1(8)) / 4
+
+A positive offset_mv moves y1 as a positive VINP - VINN would, and trim codes below 31.5 take it out. Without mismatch the deck reads +0.386 mV at tt, which is the half step that code 32 adds (0.77 mV a step). With +2 mV applied at VINP - VINN through the input switches instead of the CAL switches it reads +2.385 mV. These two checks were run on the schematic ota1 with the first version of the deck, which read clocks 2 and 10 and started the clock at 1.5 us.
+
+That first version gave wrong figures at ss_cold (schematic ota1). There the output common mode takes about eight clocks to settle after power-up (it overshoots to 0.91 V at clock 4), and it moved y1 by up to 12 mV on the way, so four of the 40 samples read 1 to 2 mV too negative (sample 3 read -1.89 mV, and 0.06 mV from clocks 10 to 22). Reading from clock 8 gives 0.063 mV for that sample.
+
+The sc1 switches add little. A second deck with ota1 in a resistive unity loop and no sc1 draws the same mismatch for ota1, the bias and the DAC (sc1 is instantiated last), and over the first 8 samples at tt the two agree within 0.10 mV once the loop's sign is matched (0.055 mV rms, against a sigma of 0.61 mV). That comparison used the schematic ota1 and the first version of the offset deck. The deck keeps sc1 anyway, because it is the circuit that calibration sees.
+
+## Results
+
+40 fixed-seed samples at each corner, from `signoff sim signoff/long/offset.toml ota1_offset --corner CORNER --samples 40 -j 1 --out build/signoff_ota1/off2_CORNER` (2026-12-21). ota1 is the folded extraction of its drawn layout (capacitance only), which the modulator configuration simulates since the layout landed, and the bias cell, trim DAC, sc1 and bootsw are schematics with wire loads. The trim range is trim_sweep's range_mv at the same corner, run before the layout landed, on the schematic ota1.
+
+| corner | mean (mV) | sigma (mV) | least (mV) | greatest (mV) | largest magnitude (mV) | trim range (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.450 | 0.394 | -0.189 | 1.361 | 1.361 | 24.2 |
+| ss_cold | 0.434 | 0.362 | -0.166 | 1.268 | 1.268 | 23.3 |
+| ff_hot | 0.460 | 0.433 | -0.215 | 1.463 | 1.463 | 24.5 |
+
+No sample lies outside the trim range at any corner, and the largest offset uses about a sixth of it. The mean includes the +0.39 mV half step of code 32.
+
+Before the layout landed, the first version of the deck gave mean 0.332 mV, sigma 0.613 mV and -0.871 to +1.608 mV over 40 samples at tt on the schematic ota1 with wire loads. The extracted netlist orders its devices differently, so the same seeds draw other samples. Its lower sigma at tt (0.394 mV) was not looked into.
+
+One sample takes 29.2 s of CPU at tt and 38.8 s at ss_cold (`/usr/bin/time` on the final deck with the schematic ota1, samples 1 and 3, library load included; the extracted ota1 was not timed alone, and its 40 samples at ss_cold took 22 minutes on one core of the shared machine), so ss_cold runs over the 30 s a sample that the plan's simulation-time table allows for the offset runs.
