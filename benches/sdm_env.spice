@@ -22,6 +22,9 @@ Ccm vcm 0 1n
 .param period=195.3125n tclk=1.5u
 Vclk clk_s 0 PULSE(0 {vddd} {tclk} 1n 1n {period/2-1n} {period})
 Rclk clk_s clk 50
+* The CLK net's routing. Without it the net between Rclk and the gate resistances of the clock
+* generator held no charge at all, and with a longer maximum step a run stopped at a clock edge.
+Cclk clk 0 0.5p
 
 * SIGNAL, 100 ohm per side
 Rinp inp_s vinp 100

@@ -35,18 +35,6 @@ C {devices/lab_pin.sym} 380 30 0 0 {name=l5 lab=CKB}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l6 lab=CLK}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l7 lab=VDDD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clock buffer} 680 50 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 740 -30 0 0 {name=l9 lab=CK}
-C {devices/lab_pin.sym} 700 0 0 1 {name=l10 lab=CKB}
-C {devices/lab_pin.sym} 740 30 0 0 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clock buffer} 1040 50 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=l13 lab=CK}
-C {devices/lab_pin.sym} 1060 0 0 1 {name=l14 lab=CKB}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l15 lab=VDDD}
-C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {phase 1 gate, waits for F2} 1400 50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l17 lab=N1}
@@ -95,14 +83,14 @@ C {devices/lab_pin.sym} 1100 270 0 0 {name=l45 lab=P1}
 C {devices/lab_pin.sym} 1060 240 0 1 {name=l46 lab=P1B}
 C {devices/lab_pin.sym} 1100 210 0 0 {name=l47 lab=VDDD}
 C {devices/lab_pin.sym} 1100 240 0 0 {name=l48 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=M13 l=0.8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1 ns delay to P1D} 1400 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast fall, so P1D and SIN rise with P1} 1400 290 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1460 210 0 0 {name=l49 lab=P1DI}
 C {devices/lab_pin.sym} 1420 240 0 1 {name=l50 lab=P1}
 C {devices/lab_pin.sym} 1460 270 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1460 240 0 0 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 240 0 0 {name=M14 l=0.8u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1 ns delay to P1D} 1760 290 0 0 0.2 0.2 {}
+T {1 ns delay to P1D falling} 1760 290 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l53 lab=P1DI}
 C {devices/lab_pin.sym} 1780 240 0 1 {name=l54 lab=P1}
 C {devices/lab_pin.sym} 1820 210 0 0 {name=l55 lab=VDDD}
@@ -194,7 +182,7 @@ C {devices/lab_pin.sym} 1100 720 0 0 {name=l112 lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 720 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {phase 2 gate, waits for F1} 1400 770 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1460 690 0 0 {name=l113 lab=N2}
-C {devices/lab_pin.sym} 1420 720 0 1 {name=l114 lab=CK}
+C {devices/lab_pin.sym} 1420 720 0 1 {name=l114 lab=CLK}
 C {devices/lab_pin.sym} 1460 750 0 0 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 1460 720 0 0 {name=l116 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 720 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -212,7 +200,7 @@ C {devices/lab_pin.sym} 2180 720 0 0 {name=l124 lab=VDDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 720 0 0 {name=M32 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {phase 2 gate, waits for F1} 2480 770 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2540 750 0 0 {name=l125 lab=N2}
-C {devices/lab_pin.sym} 2500 720 0 1 {name=l126 lab=CK}
+C {devices/lab_pin.sym} 2500 720 0 1 {name=l126 lab=CLK}
 C {devices/lab_pin.sym} 2540 690 0 0 {name=l127 lab=N2_S}
 C {devices/lab_pin.sym} 2540 720 0 0 {name=l128 lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -239,14 +227,14 @@ C {devices/lab_pin.sym} 1100 990 0 0 {name=l141 lab=P2}
 C {devices/lab_pin.sym} 1060 960 0 1 {name=l142 lab=P2B}
 C {devices/lab_pin.sym} 1100 930 0 0 {name=l143 lab=VDDD}
 C {devices/lab_pin.sym} 1100 960 0 0 {name=l144 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 960 0 0 {name=M37 l=0.8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1 ns delay to P2D} 1400 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 960 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast fall, so P2D and DP, DN rise with P2} 1400 1010 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1460 930 0 0 {name=l145 lab=P2DI}
 C {devices/lab_pin.sym} 1420 960 0 1 {name=l146 lab=P2}
 C {devices/lab_pin.sym} 1460 990 0 0 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 1460 960 0 0 {name=l148 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 960 0 0 {name=M38 l=0.8u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1 ns delay to P2D} 1760 1010 0 0 0.2 0.2 {}
+T {1 ns delay to P2D falling} 1760 1010 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 990 0 0 {name=l149 lab=P2DI}
 C {devices/lab_pin.sym} 1780 960 0 1 {name=l150 lab=P2}
 C {devices/lab_pin.sym} 1820 930 0 0 {name=l151 lab=VDDD}
@@ -395,30 +383,18 @@ C {devices/lab_pin.sym} 1820 1710 0 0 {name=l245 lab=CALB}
 C {devices/lab_pin.sym} 1780 1680 0 1 {name=l246 lab=CALX}
 C {devices/lab_pin.sym} 1820 1650 0 0 {name=l247 lab=VDDD}
 C {devices/lab_pin.sym} 1820 1680 0 0 {name=l248 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1680 0 0 {name=M63 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {latch keeper} 2120 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1680 0 0 {name=M63 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak keeper, the gate overdrives it in phase 2} 2120 1730 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2180 1650 0 0 {name=l249 lab=CALX}
 C {devices/lab_pin.sym} 2140 1680 0 1 {name=l250 lab=CALB}
-C {devices/lab_pin.sym} 2180 1710 0 0 {name=l251 lab=HOLDN}
+C {devices/lab_pin.sym} 2180 1710 0 0 {name=l251 lab=VSS}
 C {devices/lab_pin.sym} 2180 1680 0 0 {name=l252 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1680 0 0 {name=M64 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {keeper off in phase 2} 2480 1730 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2540 1650 0 0 {name=l253 lab=HOLDN}
-C {devices/lab_pin.sym} 2500 1680 0 1 {name=l254 lab=P2B}
-C {devices/lab_pin.sym} 2540 1710 0 0 {name=l255 lab=VSS}
-C {devices/lab_pin.sym} 2540 1680 0 0 {name=l256 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=M65 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {latch keeper} -40 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=M65 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak keeper, the gate overdrives it in phase 2} -40 1970 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1950 0 0 {name=l257 lab=CALX}
 C {devices/lab_pin.sym} -20 1920 0 1 {name=l258 lab=CALB}
-C {devices/lab_pin.sym} 20 1890 0 0 {name=l259 lab=HOLDP}
+C {devices/lab_pin.sym} 20 1890 0 0 {name=l259 lab=VDDD}
 C {devices/lab_pin.sym} 20 1920 0 0 {name=l260 lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1920 0 0 {name=M66 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {keeper off in phase 2} 320 1970 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 380 1950 0 0 {name=l261 lab=HOLDP}
-C {devices/lab_pin.sym} 340 1920 0 1 {name=l262 lab=P2}
-C {devices/lab_pin.sym} 380 1890 0 0 {name=l263 lab=VDDD}
-C {devices/lab_pin.sym} 380 1920 0 0 {name=l264 lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1920 0 0 {name=M67 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {latched CAL} 680 1970 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 740 1890 0 0 {name=l265 lab=CALQ}

@@ -17,5 +17,7 @@ xsc2 Y1P Y1N VCM VREFP VREFN VG2P VG2N Y2P Y2N P1 P2 P1D P1DB P2D P2DB DP DN DPB
 xota2 VG2P VG2N Y2P Y2N VCM IOTA2 P1 P1B P2 P2B VDDA VDDD VSS ota2
 
 * QUANTIZER
-xcomp Y2P Y2N P1 D DB ICOMP VDDA VDDD VSS comp
+* The comparator is strobed by P2DB, after P2D has opened the DAC switches, so that the new bit
+* never reaches DP and DN within the same phase and its edges fall among those of the phase-2 switches.
+xcomp Y2P Y2N P2DB D DB ICOMP VDDA VDDD VSS comp
 .ends sdm

@@ -12,6 +12,8 @@ Failures met while designing, each with its cause and fix. Figures come from sch
 - **The first transmission gates broke bottom-plate sampling in the second integrator.** Their PMOS halves ran on P1B and P2B, which open about 0.25 ns before the top-plate switches, and above y1 = 0.7 V the NMOS half alone cannot pull back the charge, so y1 reached y2 with about 6 % extra gain and a few mV of nonlinearity (found by the review of the change, simulated at ss_cold). Fix: clkgen brings out P1DB and P2DB, the complements of the delayed phases, for the PMOS halves.
 
 - **signoff refused the bootstrapped switch's row** because bootsw_tb never uses {vdd}: the switch runs from VDDD alone. Fix: the row's reason says that the switch has no VDDA and that each corner sets vddd equal to vdd.
+- **A longer maximum step stopped a run at a clock edge.** With a 20 ns maximum step, sdm_dc at ss_cold stopped after 16 clocks with "timestep too small" exactly at the rising corner of the CLK source, trouble reported at vrefp. The CLK net between Rclk and the clock generator held no capacitance at all, because the transistor model puts each gate's charge behind its gate resistance. Fix: the decks put 0.5 pF of routing capacitance on CLK. The same run then went on past that edge, and the reworked clock generator ran 64 clocks at tt and at ss_cold with a 20 ns step. The decks still use the 1 ns maximum step, because of the next note.
+- **A looser truncation tolerance made long runs stop at the end of the non-overlap gap.** sdm_dc at tt on the work tree's circuit stopped with "timestep too small" after 67 clocks with trtol 25, after 71 with trtol 30 and after 86 with trtol 20 (that run with ota1's folded extraction), each time where the slow feedback (F1 or F2) falls and the next phase's gate switches, again with trouble reported at vrefp. The runs stopped at the same instants with the Sparse matrix solver instead of KLU. trtol 30 went through 84 clocks with the bias cell of commit b6031db, and through 74 clocks with 1 ohm in series with each 1 nF bench capacitor, so the stop depends on the trajectory and its cause is not found yet. The decks keep trtol 7 and the 1 ns maximum step.
 
 ## ota1
 
@@ -20,11 +22,13 @@ Failures met while designing, each with its cause and fix. Figures come from sch
 - **The Ahuja inner loop peaked near 450 MHz** in the light phase-1 network with only parasitic capacitance at the first-stage outputs. Fix: the 0.6 pF CMFB sense capacitors there also lower the inner loop's bandwidth.
 - **Flicker noise against stability.** A 60 um2 pair gave 13 to 16 uV in 20 kHz, and pairs above about 150 um2 take the margin under 55 degrees with Cc = 1.4 pF. The first cut keeps 150 um2 with degenerated loads, and the flicker row is pending.
 - **The kit's PMOS thermal noise factor is about 1.4 at this bias**, not the 2/3 of the budget (single-device .noise run), so the thermal row misses at tt and ff_hot with the plan's gm1.
+- **Neither noise row was met without breaking the settling row.** We made three attempts for each row on copies of the netlist (one record each). The pair carries 73 % of the noise power at 1 MHz and 94 % at 1 kHz at ff_hot and tt. A pair twice as wide meets the thermal row (11.2 nV/rtHz at ff_hot), and a 280 x 2.5 um pair with Cc = 2.5 pF meets both rows (11.4 nV/rtHz and 4.2 uV at ff_hot), but the step then takes 84 to 91 ns at ss_cold. Raising every bias branch 1.4 times on top brought code 32 to 73 ns, but code 0 stayed at 86 ns and the noise at ff_hot rose again. Both rows stay pending.
 - **Gate-leakage shot noise dominated .noise below 10 kHz** with a high-impedance gate path in the bench. An SC input looks like about 78 kohm, so the bench AC-shorts the gates and holds them at 0.35 V through 1 Mohm.
 - **Voltage injection alone read a loop gain of 1.04 to 1.10 at 200 to 307 MHz** in the phase-1 network, where the true loop gain is 0.1 to 0.2, because the gates load the feedback node. Fix: ota1_ac combines voltage and current injection (Middlebrook).
 - **20 Mohm DC paths left the bench's virtual grounds at 0.48 to 0.59 V.** Fix: 200 kohm paths, switched out five clocks before the step in ota1_settle.
 - **With the real bias, the input pair and the NMOS cascode left saturation at ff_hot** (114 and 61 mV across them, 63 dB of gain), because the first-stage output level falls 0.11 V from ss_cold to ff_hot while the bias string's cascode source rises 1.4 times. Fix: the pair's well on VDDA (80 mV more at the tail), a shorter cascode resistor with a wider replica, and 2 kohm load degeneration. Gain is now 69 to 71 dB.
-- **ss_cold settling is 87 ns (open).** The output common mode sits about 70 mV low after the step and a 125 MHz ring decays slowly. With an ideal 10 uA bias it settles in 61 ns, and with an ideal 6.34 uA bias in 87 ns, so the 0.63 times current of the constant-gm bias at ss_cold across all of ota1's bias branches causes it.
+- **ss_cold settling was 87 ns.** The output common mode sits about 70 mV low after the step and a 125 MHz ring decays slowly. With an ideal 10 uA bias it settles in 61 ns, and with an ideal 6.34 uA bias in 87 ns, so the 0.63 times current of the constant-gm bias at ss_cold across all of ota1's bias branches causes it. Fix: IOTA1 is now half PTAT and half CTAT. M8 mirrors 5.2 uA from the beta multiplier, and M16 adds M13's Vgs over R3 (5.8 uA at tt), a copy of the trim reference's CTAT branch at four times its current. IOTA1 is 11.1, 10.1 and 13.0 uA at tt, ss_cold and ff_hot, against 10.3, 6.3 and 15.7 uA before, and the CTAT half also rises at slow process, because Vgs does. The worst of the three codes now settles in 60.7 ns at ss_cold (`signoff sim`, schematic netlists with wire loads). The ota1 and bias rows hold at all three corners, and the VDDA current of bias, trim DAC and ota1 at tt rises from 397 to 423 uA in an operating-point run, about 0.03 mW. Start-up after a 1 us ramp at ss_cold now takes 0.18 us.
+- **The first offset deck read four ss_cold samples 1 to 2 mV low.** It took the drift of y1 from clock 2, and at ss_cold the output common mode needs about eight clocks after power-up (it overshoots to 0.91 V at clock 4) and moves y1 by up to 12 mV meanwhile. Fix: the deck reads clocks 8 and 12, and starts the clock at 1.2 us to stay near 30 s of CPU a sample.
 
 ## ota2
 
@@ -52,5 +56,30 @@ Failures met while designing, each with its cause and fix. Figures come from sch
 - **The trim step had a gap at the MSB at ss_cold** (0.766 mV at 31 to 32 against 0.833 mV elsewhere), because equal steering switches left the MSB source short of headroom. Fix: steering switch width scales with the bit.
 - **clkgen non-overlap was 0.93 ns at tt.** The feedback delay was too short. Fix: delay inverters at L = 1.4 um.
 - **The CAL latch keeper was non-inverting** (fed from CALQ), found in the netlist before simulation. Fix: fed from CALB.
+- **The CAL keeper's stack node was recharged at every P2 edge**, in steps of 3.5 ps, the shortest of the whole clock. Fix: the clocked keeper became a weak static one (L = 1 um), which the transmission gate overdrives in phase 2.
+- **Merging edges saved few time points.** Dropping the CK buffer, letting the delayed phases rise with their phases (a fast pull-down in P1DI and P2DI) and strobing the comparator from P2DB cut the Newton iterations of sdm_dc by only 4 % (2256 against 2354 a clock at tt), because every switching node needs its own short steps even when its edge overlaps another. The changes are kept, because they remove four devices and one gate delay and leave the non-overlap at 1.60, 1.61 and 1.52 ns.
 - **A start-up time printed as -0** read as negative. Fix: the bench adds 0.
-- **bias_start passed a bias that never started.** The start-up time was taken from the last moment the current lay outside 5 % of its final value, so a flat current read 0 us. Fix: the bench first measures the crossing of half the nominal 10 uA, and a current that never crosses it leaves that measure empty, which voids the run. The start-up time is the later of that crossing and the 5 % settling, less the ramp. We ran two copies once at tt, ss_cold and ff_hot with `signoff sim` (schematic netlists, 2026-12-21). With the core device XM2 removed the run is voided with "the measure t_on found nothing". With only the start-up device XM5 removed the bias still starts, at 0.38 us after a 1 us ramp at ss_cold against 0.09 us with it, and at 0 us at tt and ff_hot. The core's NMOS pair is 1 to 4 in width, so in weak inversion its loop gain is about 4 and the noiseless simulator leaves the zero-current state by leakage alone. The start-up device is kept, because on silicon a leakage path at VN can hold that state.
+- **A flat ota1 current upset the trim step.** Once IOTA1 carries a CTAT half (see the ota1 notes), gm1 no longer follows the beta multiplier. It rises 34 % at ss_cold and falls 9 % at ff_hot, and the old trim reference would have given steps of about 0.61 mV at ss_cold and 0.85 mV at ff_hot (2 Iu / gm1 at the operating point). Fix: the trim reference takes more of its current from the CTAT branch (M14 at 6 um, R2 at 207 um, M11 at 0.38 um). The trim sweep then gives steps of 0.735 to 0.784 mV and ranges of 24.2, 23.3 and 24.5 mV at tt, ss_cold and ff_hot (`signoff sim`, schematic netlists, 2026-12-21).
+- **bias_start passed a bias that never started.** The start-up time was taken from the last moment the current lay outside 5 % of its final value, so a flat current read 0 us. Fix: the bench first measures the crossing of half the nominal 10 uA, and a current that never crosses it leaves that measure empty, which voids the run. The start-up time is the later of that crossing and the 5 % settling, less the ramp. We ran two copies once at tt, ss_cold and ff_hot with `signoff sim` (schematic netlists, 2026-12-21). With the core device XM2 removed the run is voided with "the measure t_on found nothing". With only the start-up device XM5 removed the bias still starts, at 0.38 us after a 1 us ramp at ss_cold against 0.09 us with it, and at 0 us at tt and ff_hot (bias cell of that morning, before its ota1 branch changed). The core's NMOS pair is 1 to 4 in width, so in weak inversion its loop gain is about 4 and the noiseless simulator leaves the zero-current state by leakage alone. The start-up device is kept, because on silicon a leakage path at VN can hold that state.
+
+## ota1 layout
+
+layout/ota1.tcl places the kit's Magic generators and wires them in rows. Every row is a line of generator units with its sources dropped on metal2 to metal3 buses below the devices and its drains and gates raised to buses above, a tap strip under the buses, and one metal4 trunk per net at the right-hand end. The input pair is two rows of ten two-finger units in a 2-D common centroid with a shorted dummy at each end of each row, each row in its own n-tap ring. The loads, NMOS cascodes, second stage and its PMOS loads are interdigitated ABBA patterns. The PMOS cascodes have their bulks on their own sources (AP, AN) in the schematic, so they sit in two mirrored wells side by side and cannot be interdigitated. The capacitors are arrays of cap_cmim units (Cc as 2 x 2 units of 15.25 um, because the generator stops at 30 um) placed over the rows but clear of the input pair, P side and N side either side of a channel of metal4 drops.
+
+- **Generator sizes written as "5.250" came out as 5 um fingers**, which LVS reported as XMNCP at 80 um against 84 um and XM2P at 10 um against 15 um. Fix: sizes are passed to the generators as plain numbers.
+- **Tap strips broke the contact rules where they crossed** (Cnt.b, Cnt.c, Cnt.g1, Cnt.g2), because Magic fills each tile of a contact area with its own array of cuts, flush with the diffusion edge, and the first ring overlapped the last dummy's diffusion. Fix: each strip is diffusion 0.5 um wide with its contacts 0.07 um inside and 0.6 um short of its ends, and the ring stands 1 um off the devices.
+- **LVS found no rppd in the layout.** Magic writes the GDS without the EXTBlock layer, so the resistors are plain poly. Fix: layout/extblock.py adds EXTBlock over each resistor's poly grown by 0.18 um, the same rule as Magic's own output style.
+- **A metal3 track slot sat 0.19 um from the first drain bus** (M3.b), and the two ring rows of the pair left their wells 0.4 um apart (NW.b). Fix: the track band stops 0.09 um past the gate strap, and a ring row's well runs up to the next row.
+- **The first floorplan put the capacitors beside the rows** and gave 29,736 um2 with 2.39 pF of wiring capacitance in all, because every track ran from the trunks at the left edge to the capacitors on the right. Fix: rows aligned right against the trunks, buses drawn only from their first landing to the trunk, capacitors over the rows and each track in the row band nearest its pins. The extracted layout is now 18,433 um2 with 1.36 pF of wiring capacitance.
+- **`signoff extract` writes the project's netlist when the configuration names one**, so folding its output folded our own file again. Fix: `make extracted` extracts with `-D folded=`, which leaves the configuration without a project netlist, and folds Magic's own netlist.
+- **Magic's IHP extraction counts gate poly over the channel as poly-to-substrate capacitance.** One 4 x 4 um two-finger NMOS extracted alone has 4.4 fF from gate to substrate, against 0.65 fF at L = 0.5 um. The model already holds that gate capacitance, so the gate nets carry it twice (CMC1, the gate of the L = 4 um loads, has 139 fF to VSS). The capacitors are kept, so the extracted figures are pessimistic there.
+
+The extracted ota1 (capacitance only, 267 extracted fingers folded into 45 MOS instances, 1.36 pF of wiring capacitance) was run with `signoff sim` at each corner on 2026-12-21, ota1_settle through the ota1 configuration and ota1_gain and ota1_ac through a copy of the modulator configuration with ota1's layout and extracted netlist. The schematic column comes from the same benches at tt on the schematic with its wire loads, run the same day with the same bias cell.
+
+| row | extracted tt | extracted ss_cold | extracted ff_hot | schematic tt |
+|---|---|---|---|---|
+| ota1_settle, worst of codes 0, 32, 63 (ns) | 59.6 | 64.2 | 49.0 | 55.6 |
+| ota1_gain (dB) | 70.7 | 71.9 | 69.0 | 71.2 |
+| ota1_ac, lower phase margin (deg) | 69.4 | 73.5 | 62.3 | 70.9 |
+
+With the folded netlist ota1_settle took 278 to 282 s of CPU per corner and ota1_gain 194 to 216 s, against 241 s and 179 s on the schematic at tt. ota1_ac took 924 s at ss_cold and 933 s at ff_hot, against 705 s on the schematic at tt (the time of the extracted run at tt was not recorded).

@@ -1,28 +1,71 @@
 # Simulation time of the transistor modulator
 
-The plan gives the transistor modulator a budget of 0.4 s of CPU per clock, so that the 4096-clock sine record of sdm_sine fits a 30-minute CI run. The first complete circuit misses that budget by an order of magnitude, so the sine record does not fit CI and conversion_sine stays on the pending list.
+The transistor modulator holds about 290 PSP103 transistors, evaluated through OSDI. Almost all of its CPU time is device evaluation, about 3.4 ms for each Newton iteration of the whole circuit, so we compare circuits and settings by their Newton iterations a clock. CPU seconds follow the iterations, but they also depend on how loaded the machine is. The plan's budget is 2 s of CPU a clock on sdm_dc at tt, measured against the previous circuit in the same run.
+
+## Measurement
+
+`make speed` runs scripts/speed.sh. It takes the circuit of commit b6031db from git into build/speed/base, writes the sdm_dc deck at tt for that circuit and for the work tree, each with the header that signoff writes and with its own cells, sources and solver settings, and starts both ngspice runs at the same time. Each run goes through the supply ramp and the deck's 24-clock lead-in, then 40 counted clocks, and ngspice's rusage is read at both ends of those 40 clocks. The script also prints how many of the 40 bits differ and the largest difference of y1 at the end of phase 2. A third argument (for example `scripts/speed.sh b6031db 40 20n`) adds a maximum step to the work side's .tran line, so that a deck change can be measured before it is made.
+
+## Side by side
+
+The figures come from `make speed` on 2026-12-21, with both runs sharing the machine with other simulations. Both sides use the schematic netlists with wire loads, ota1 included (the modulator configuration now simulates ota1's folded extraction, which this script does not use yet). Figures are a clock, over the 40 counted clocks.
+
+| side | CPU (s) | accepted points | rejected points | Newton iterations |
+|---|---|---|---|---|
+| b6031db | 7.32 | 547 | 164 | 2354 |
+| work tree | 7.23 | 552 | 161 | 2315 |
+| work tree / b6031db | 0.99 | 1.01 | 0.98 | 0.98 |
+
+The work tree held the new bias branch of the first OTA (IOTA1 half PTAT and half CTAT) besides the changes below, so its trajectory differs from the base: 4 of the 40 bits differ from clock 29 on, as they may for a changed circuit. An earlier `make speed` with trtol 20 in the work tree gave 5.68 against 8.11 s, 420 against 547 accepted points and 1764 against 2354 iterations (0.75), but trtol 20 was not kept (below).
+
+The whole sdm_dc deck at tt (`signoff sim`, 280 clocks after the ramp, ota1's folded extraction, work tree as above) took 2234 s of CPU on the loaded machine, and gave 0 counts of conversion error and 0.577 mW.
 
 ## Where the time goes
 
-The figures below come from the sdm_dc deck as signoff writes it at tt (schematic netlists with wire loads), copied out of its run folder, cut to 6 clocks after the 1.5 us supply ramp, with `.option acct` and `rusage` added. ngspice 45 ran it on one thread while other simulations shared the machine, so the seconds are rough and the iteration counts are the better measure.
+In b6031db a clock takes 547 accepted and 164 rejected time points and 2354 Newton iterations. About 170 accepted points fall in the 5 ns after each clock edge, where the clock generator, the comparator and the bootstrapped switches switch one after another, and about 190 come from the 1 ns maximum step in between. Listing the nodes that limit the step in each 0.25 ns after an edge (all nodes saved over three clocks, largest third difference) shows the internal gate nodes of the switching transistors, the stack nodes of the NOR gates, the CAL keeper's stack node (the shortest step, 3.5 ps) and the bootstrap nodes.
 
-| run | change against the one above | MOSFETs | time points (rejected) | Newton iterations | CPU |
-|---|---|---|---|---|---|
-| A | reltol 1e-4, gear, `.tran 1n` (maximum step 1 ns), six bootstrapped switches in sc2 | 351 | not recorded | not recorded | 126 s for 10 clocks, analysis run twice |
-| B | transmission gates in sc2, maximum step 20 ns | 291 | 3612 (984) | 13532 | 53 s |
-| C | trap integration | 291 | 2599 (711) | 10499 | 40 s |
-| D | gear, trtol 20 | 291 | 2439 (662) | 10180 | 39 s |
-| E | reltol 1e-3, trtol 10, chgtol 1e-15 | 291 | 2268 (654) | 8875 | 29 s |
-| F | as E, with the clock generator replaced by ideal pulse sources (for measurement only) | 223 | 1658 (295) | 5687 | 18 s |
-
-Matrix load, which is device evaluation, took 46 of the 52 s of run B, about 3.4 ms per iteration or 12 us per PSP103 evaluation through OSDI. Factoring and solving took under 4 s. Of the accepted time points, about three quarters fall in the first 5 ns after each clock edge, where the clock generator's cascaded edges, the comparator's regeneration and the bootstrapped switches move one after another. Run F shows that an ideal clock would still leave about 2.5 s per clock.
-
-Looser tolerances are not free. Over 40 clocks at +0.25 V (sdm_dc cut to 40 clocks at tt, with y1 and y2 saved), a maximum step of 20 ns instead of 1 ns moved y1 at the end of phase 2 by at most 0.04 mV and gave the same 40 bits, while reltol 1e-3 with the settings of run E gave other bits from clock 16 on and a y1 up to 0.39 V away. The decks therefore keep reltol 1e-4 with gear. The 20 ns maximum step was dropped again, because with it runs stopped with "timestep too small" right at a clock edge (sdm_cal at code 0 at tt after 98 clocks, sdm_dc at ss_cold after 16), and ngspice ties its smallest step to the maximum step. With the 1 ns maximum step those 40 clocks took 100055 Newton iterations, about 2500 a clock, or 7 to 8 s of CPU a clock on this machine. At that rate the 4160 clocks of sdm_sine need about 7 hours, and CI has 2 hours in all. The 280-clock decks (sdm_dc, and sdm_cal at each trim code) take about 40 minutes each, and signoff runs them in parallel.
+Merging edges in time does not save much, because the step control resolves every switching node on its own. The truncation tolerance is the large lever: it sets how many steps each switching node needs.
 
 ## What was tried
 
-1. Simulator settings (runs C to E). Looser tolerances cut iterations by about a third, but reltol 1e-3 changes the bitstream (above). reltol 1e-3 alone also stopped with "timestep too small" at the reference node after 3.4 us, as the kit notes warn. A 20 ns maximum step saved about 13 % of the iterations but made runs stop at clock edges, so it was not kept.
-2. Fewer devices. The six second-integrator switches near 0.6 V became long-channel transmission gates, 60 devices fewer (run B against A). It saves about a sixth of the evaluation time.
-3. The clock generator's share (run F). Replacing it with ideal sources, which the product cannot do, bounds what a leaner clock generator could give at about 40 %.
+Every run below is sdm_dc at tt, 40 clocks after the lead-in, with the tolerances of the decks (reltol 1e-4, gear, itl4 100, vntol 10 uV, abstol 10 pA) and a 1 ns maximum step unless the row says otherwise. Bits and y1 are compared with the row named in the last column, and y1 is the largest difference at the end of phase 2 over the 40 clocks. The machine was fully loaded, so CPU seconds are left out.
 
-None of these reaches 0.4 s per clock. Device evaluation of about 290 PSP103 transistors, and the tens of sequential edges in each clock, set a floor of a few seconds per clock on this machine.
+| run | circuit | change | accepted | rejected | Newton iterations | against | bits | y1 (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | b6031db | none | 547 | 164 | 2354 | | | |
+| 2 | b6031db | trtol 20 | 416 | 104 | 1810 | 1 | same | 0.016 |
+| 3 | b6031db | trtol 50 | 329 | 66 | 1454 | 1 | same | 0.085 |
+| 4 | b6031db | chgtol 0.1 pC | 325 | 59 | 1420 | 1 | same | 0.123 |
+| 5 | new clock generator, strobe from P2DB | none | 530 | 157 | 2256 | 1 | same | 0.045 |
+| 6 | as 5, 0.5 pF on CLK | none | 550 | 160 | 2308 | 5 | same | 0.010 |
+| 7 | as 6 | trtol 20 | 419 | 102 | 1762 | 6 | same | 0.045 |
+| 8 | as 6 | trtol 30 | 381 | 88 | 1635 | 6 | same | 0.081 |
+| 9 | as 6 | trtol 30, 5 ns step | 258 | 95 | 1415 | 6 | same | 0.086 |
+| 10 | as 6 | trtol 30, 5 ns step, itl4 20 | 258 | 95 | 1415 | 6 | same | 0.086 |
+| 11 | as 6 | trtol 30, 20 ns step | 239 | 94 | 1370 | 6 | same | 0.079 |
+| 12 | as 6 | trtol 25, 20 ns step | 256 | 100 | 1441 | 6 | same | 0.051 |
+| 13 | as 6 | trtol 25, 20 ns step, vntol 30 uV | 255 | 100 | 1436 | 6 | same | 0.053 |
+| 14 | as 6 | trtol 25, 20 ns step, abstol 0.1 nA | 256 | 100 | 1426 | 6 | same | 0.039 |
+
+The new clock generator (run 5) drops the CK buffer and feeds CLK straight into the phase-2 gate, gives P1DI and P2DI a fast pull-down so that P1D, P2D, SIN, DP and DN rise with their phases while their falling edges keep the 1 ns delay, and replaces the clocked CAL keeper with a weak static one. The comparator is strobed by P2DB instead of P1, after the DAC switches have opened, so that its decision falls among the phase-2 edges. Non-overlap stays at 1.60, 1.61 and 1.52 ns at tt, ss_cold and ff_hot.
+
+The y1 difference grows steadily over the run, by about 1 uV a clock at trtol 30, so the truncation error acts like a small offset of the first integrator. itl4, vntol and abstol change the iterations by 1 % at most, so Newton convergence is not where the time goes. A longer maximum step removes most of the points between edges (run 11 against run 8), but the Newton iterations fall by only 16 %, because the long steps need more iterations each.
+
+At ss_cold, b6031db took 538 accepted and 165 rejected points and 2320 iterations a clock (4 clocks after a 16-clock lead-in), and the circuit of run 6 with trtol 30 and a 20 ns step took 232, 92 and 1315 over 40 clocks.
+
+## What was kept
+
+- The new clock generator and the strobe from P2DB (run 5), 4 % fewer iterations.
+- 0.5 pF of routing capacitance on the CLK net in the decks. Without it the net between Rclk and the clock generator holds no charge, because the model puts each gate's charge behind its gate resistance, and sdm_dc at ss_cold with a 20 ns maximum step stopped with "timestep too small" exactly at the rising corner of the CLK source after 16 clocks. With it the same run went on past that edge, and runs 11 and 12 went through 64 clocks.
+
+The solver settings and the 1 ns maximum step stay as they were, so the half of the CPU that the budget asks for is not reached. A looser truncation tolerance made long runs stop with "timestep too small" at the end of the non-overlap gap, where the slow feedback (F1 or F2) falls and the next phase's gate switches, with trouble reported at vrefp as in every stop we saw:
+
+| trtol | circuit | stopped after | where |
+|---|---|---|---|
+| 20 | work tree with ota1's folded extraction, full sdm_dc through `signoff sim` | 86 clocks | 3.6 ns after a falling clock edge |
+| 25 | work tree | 67 clocks | 3.2 ns after a rising clock edge |
+| 30 | work tree | 71 clocks | 3.2 ns after a rising clock edge |
+| 30 | run 6, bias cell of b6031db | did not stop in 84 clocks | |
+| 30 | work tree, 1 ohm in series with each 1 nF bench capacitor | did not stop in 74 clocks | |
+
+The runs with trtol 25 and 30 stopped at the same instants with the Sparse matrix solver instead of KLU, so the matrix solver is not the cause. Until the stop is understood, a looser tolerance or a longer maximum step risks the 280-clock decks at every corner, and with them CI. Runs 9 to 12 show what they would give once it is: about 40 % fewer iterations than b6031db.
