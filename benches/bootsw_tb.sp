@@ -20,6 +20,9 @@ Vo07 out07 0 {0.7-dv}
 Vo09 out09 0 {0.9-dv}
 
 .save i(vo03) i(vo05) i(vo07) i(vo09) v(x05.gate) v(x09.gate)
+* The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
+* fallback for the operating point. That is harmless, because the circuit then powers up
+* through the supply ramp before anything is measured.
 .tran 0.2n 3.2u
 * the third closed phase, clear of its edges
 .meas tran i03 avg i(vo03) from=1.91u to=1.97u

@@ -194,6 +194,9 @@ Ii4n9 0 g4n SIN(0 {-iamp} {959*f0} 8u)
 .save v(fb1p) v(fb1n) v(g1p) v(g1n) v(fb2p) v(fb2n) v(g2p) v(g2n)
 .save i(vs3p) i(vs3n) i(vx3p) i(vx3n) i(vs4p) i(vs4n) i(vx4p) i(vx4n)
 * The window is 16 clocks, an exact period of every tone and of the clock.
+* The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
+* fallback for the operating point. That is harmless, because the circuit then powers up
+* through the supply ramp before anything is measured.
 .tran 0.1n {10u+16*tclk} 10u 0.25n
 
 .control

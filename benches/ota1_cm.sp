@@ -57,6 +57,9 @@ Ikxp 0 xdut.xp PULSE(0 50u {tkick1} 0.2n 0.2n 2n 1)
 Ikxn 0 xdut.xn PULSE(0 50u {tkick1} 0.2n 0.2n 2n 1)
 
 .save v(outp) v(outn) v(xdut.xp) v(xdut.xn)
+* The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
+* fallback for the operating point. That is harmless, because the circuit then powers up
+* through the supply ramp before anything is measured.
 .tran 0.5n {1u+120*tclk} {1u+50*tclk}
 
 .control

@@ -42,6 +42,9 @@ Cln outn 0 2p
 xdut inp inn outp outn vcm ib trimp trimn p1 p1b p2 p2b vdda_ota vddd 0 ota1
 
 .save v(inp) v(inn) v(outp) v(outn) i(vota)
+* The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
+* fallback for the operating point. That is harmless, because the circuit then powers up
+* through the supply ramp before anything is measured.
 .tran 2n 66u 0 5n
 
 * AVERAGES OVER WHOLE CLOCKS

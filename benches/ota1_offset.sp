@@ -65,6 +65,9 @@ XCy1n y1n 0 cap_cmim w=12.9u l=12.9u
 xsc1 vinp vinn vcm vrefp vrefn vgp vgn y1p y1n p1 p2 sin scal dp dn dpb dnb vddd 0 sc1
 
 .save v(y1p) v(y1n)
+* The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
+* fallback for the operating point. That is harmless, because the circuit then powers up
+* through the supply ramp before anything is measured.
 .tran 1n {tstart+12.5*tclk} 0 4n
 
 .control

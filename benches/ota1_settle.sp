@@ -110,6 +110,9 @@ Rr3p rs3p r3p 10
 Rr3n rs3n r3n 10
 
 .save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n)
+* The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
+* fallback for the operating point. That is harmless, because the circuit then powers up
+* through the supply ramp before anything is measured.
 .tran 0.1n {tstep+tclk/2} {tstep-10n} 1n
 
 .control

@@ -15,9 +15,9 @@ Vt0 t0_s 0 0
 * 24 clocks of lead-in, then 256 counted
 .param first=24 counted=256
 .save v(d) i(vdda) i(vddd)
-* At t = 0 every supply is at 0 V and many nodes are held by capacitors alone, so
-* ngspice reaches the operating point through its transient fallback. That is harmless:
-* every node starts discharged, as at power-up, and the supplies ramp before the clock.
+* The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
+* fallback for the operating point. That is harmless, because the circuit then powers up
+* through the supply ramp before anything is measured.
 .tran 1n {tclk+(first+counted)*period}
 .meas tran idda avg i(vdda) from={tclk+first*period} to={tclk+(first+counted)*period}
 .meas tran iddd avg i(vddd) from={tclk+first*period} to={tclk+(first+counted)*period}

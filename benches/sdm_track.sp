@@ -17,9 +17,9 @@ Vt0 t0_s 0 0
 * 24 clocks of lead-in, then two windows of 256
 .param first=24 counted=512
 .save v(d)
-* At t = 0 every supply is at 0 V and many nodes are held by capacitors alone, so
-* ngspice reaches the operating point through its transient fallback. That is harmless:
-* every node starts discharged, as at power-up, and the supplies ramp before the clock.
+* The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
+* fallback for the operating point. That is harmless, because the circuit then powers up
+* through the supply ramp before anything is measured.
 .tran 1n {tclk+(first+counted)*period}
 .control
 run

@@ -55,6 +55,9 @@ Vinfo first 0 {tfirst}
 Vinfo2 code 0 {tcode}
 Vinfo3 clock 0 {tclk}
 .save v(outp) v(outn) i(Vtrim) i(Vdda) v(first) v(code) v(clock)
+* The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
+* fallback for the operating point. That is harmless, because the circuit then powers up
+* through the supply ramp before anything is measured.
 .tran 1n {tfirst+64*tcode+10n}
 
 .control
