@@ -8,13 +8,23 @@ The transistor modulator holds about 290 PSP103 transistors, evaluated through O
 
 ## Side by side
 
-The figures come from `make speed` on 2026-12-21, with both runs sharing the machine with other simulations. Both sides use the schematic netlists with wire loads, ota1 included (the modulator configuration now simulates ota1's folded extraction, which this script does not use yet). Figures are a clock, over the 40 counted clocks.
+The figures come from `make speed` on 2026-12-21, with both runs sharing the machine with other simulations. Figures are a clock, over the 40 counted clocks. In the first run both sides used the schematic netlists with wire loads, ota1 included.
 
 | side | CPU (s) | accepted points | rejected points | Newton iterations |
 |---|---|---|---|---|
 | b6031db | 7.32 | 547 | 164 | 2354 |
 | work tree | 7.23 | 552 | 161 | 2315 |
 | work tree / b6031db | 0.99 | 1.01 | 0.98 | 0.98 |
+
+Once ota1 was drawn, the script gives the work side ota1's folded extraction (capacitance only, 45 transistors), as the sign-off runs do, and the base side keeps its schematic ota1 with wire loads. The run of 04:38, commit a7912b4:
+
+| side | CPU (s) | accepted points | rejected points | Newton iterations |
+|---|---|---|---|---|
+| b6031db | 7.83 | 547 | 164 | 2354 |
+| work tree, extracted ota1 | 8.43 | 556 | 166 | 2343 |
+| work tree / b6031db | 1.08 | 1.02 | 1.01 | 1.00 |
+
+The folding keeps the device count where it was, so the extracted ota1 costs iterations nothing. Its 463 wiring capacitors add nodes to the matrix. The CPU ratio rose from 0.99 to 1.08 with the same iterations, which points at those nodes or at the load of that moment. The two were not separated.
 
 The work tree held the new bias branch of the first OTA (IOTA1 half PTAT and half CTAT) besides the changes below, so its trajectory differs from the base: 4 of the 40 bits differ from clock 29 on, as they may for a changed circuit. An earlier `make speed` with trtol 20 in the work tree gave 5.68 against 8.11 s, 420 against 547 accepted points and 1764 against 2354 iterations (0.75), but trtol 20 was not kept (below).
 
