@@ -6,8 +6,6 @@ LVS := $(CELLS:%=build/lvs/%.spice)
 # ota1 is simulated from its extracted layout (make extracted), so it has no wire-load netlist
 SIM := $(filter-out build/sim/ota1.spice,$(CELLS:%=build/sim/%.spice))
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
 .PHONY: all netlists setup test check convert sine crossings offset clean
 all: netlists
 
@@ -34,13 +32,19 @@ test: netlists
 	$(PYTHON) -m pytest -q tests
 
 # Everything CI runs: unit tests, then every sign-off configuration whole
+# The ota1 configuration runs beside the modulator's, whose transistor decks set CI's time.
+SIGNOFF_RUN ?= signoff run
 check: setup
 	$(MAKE) test
 	$(MAKE) extracted
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/check; status=0; \
+	$(SIGNOFF_RUN) signoff/ota1.toml > build/check/ota1.log 2>&1 & ota1=$$!; \
+	$(SIGNOFF_RUN) signoff/reuna_trim.toml || status=1; \
+	wait $$ota1 || status=1; \
+	cat build/check/ota1.log; exit $$status
 
 # The transistor modulator converting +0.25 V at typical
-convert: setup netlists
+convert: setup netlists extracted
 	signoff sim signoff/reuna_trim.toml sdm_dc --corner tt
 
 # LONG RUNS, outside CI, results recorded in doc/
