@@ -77,6 +77,9 @@ Vrst rst 0 PWL(0 1 2u 1 2.01u 0)
 .model swreset sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 .save v(xap) v(xan) v(gap) v(gan) v(xbp) v(xbn) v(gbp) v(gbn)
+* The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
+* fallback for the operating point. That is harmless, because the circuit then powers up
+* through the supply ramp before anything is measured.
 .tran 0.2384033203125n 6.9765625u 0 0.25n
 
 .control

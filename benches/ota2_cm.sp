@@ -59,6 +59,9 @@ Skn outn kick kon 0 swkick
 .model swkick sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 .save v(outp) v(outn) i(Vsa)
+* The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
+* fallback for the operating point. That is harmless, because the circuit then powers up
+* through the supply ramp before anything is measured.
 .tran 0.9765625n 12.109375u
 
 .control

@@ -25,60 +25,81 @@ The loop is a Boser-Wooley loop with two delaying integrators, input and DAC wei
 
 ## Results
 
-The figures come from the CI sign-off run of 2026-12-20 (`signoff run signoff/reuna_trim.toml` in a fresh clone), on the schematics with their estimated wire loads, every block biased from the bias cell. Nothing is drawn or extracted yet, and the real-number model does not exist yet, so no figure comes from either. Rows marked pending are on signoff/pending.
+The figures come from the CI sign-off run of 2026-12-21 (.ci/run in a fresh clone of commit a7912b4 with an empty HOME, 103 minutes on 8 cores, with up to four other simulations sharing the machine in its first 35 minutes). ota1 is drawn, so every bench and the modulator simulate its extracted layout (Magic, capacitance only, fingers folded back into one instance each). The other blocks are schematics with their estimated wire loads, every block biased from the bias cell. The real-number model does not exist yet, so no figure comes from it. Rows marked pending are on signoff/pending.
 
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| ota1 DC gain, CMFB clocked (dB) | >= 66 | 70.6 | 69.5 | 69.0 | met on the schematic; the specification asks for it extracted |
-| ota1 phase margin, lower of both phases (deg) | >= 55 | 71.1 | 77.0 | 63.1 | met on the schematic; extracted pending |
-| ota1 0.4 V step to 0.1 %, worst of codes 0, 32, 63 (ns) | <= 80 | 58.9 | 87.2 | 38.5 | pending: misses at ss_cold |
-| ota1 CMFB recovery (clocks) | <= 16 | 1 | 1 | 0 | met |
-| ota2 phase margin, lower of both phases (deg) | >= 55 | 91.4 | 91.5 | 91.4 | met |
-| ota2 CMFB recovery (clocks) | <= 16 | 4 | 3 | 5 | met |
-| bias start-up after a 1 us / 100 us ramp (us) | <= 5 | 0 / 0 | 0.09 / 0 | 0 / 0 | met |
-| ones in 256 clocks at +0.25 V, minus 192 | +-4 | 0 | 0 | 0 | met |
-| power at 1.2 V, 27 C (mW) | <= 1.2 | 0.55 | | | met |
-| SNDR at -6 dBFS, transistors (dB) | >= 78 | not measured | | | pending: the record needs about 7 hours of CPU |
-| CAL high, code 0: ones minus 128 | -12 to -2 | -6 | -7 | -7 | own row, met |
-| CAL high, code 63: ones minus 128 | 2 to 12 | +6 | +7 | +6 | own row, met |
-| trim range (mV) | >= 20 | 24.0 | 25.5 | 25.0 | own row, met |
-| trim step, smallest and largest (mV) | 0.65 to 0.86 | 0.757 / 0.771 | 0.798 / 0.834 | 0.790 / 0.801 | own rows, met |
-| comparator decision at 1 mV (ns) | <= 10 | 0.68 | 1.07 | 0.42 | own row, met |
-| comparator offset, 20 mismatch samples at tt (mV) | +-10 | -3.27 to +2.69 | | | own row, met |
-| bootstrapped switch, largest on-resistance (ohm) | <= 400 | 193 | 246 | 165 | own row, met in `signoff sim` at all three corners (the CI run refused the row until its reason said that the switch has no VDDA) |
-| clock non-overlap (ns) | >= 1.0 | 1.60 | 1.61 | 1.52 | own row, met |
-| ota1 input-referred thermal noise at 1 MHz, .noise estimate (nV/rtHz) | <= 12 | 12.4 | 11.9 | 12.8 | own row, pending |
-| ota1 input-referred flicker noise in 20 kHz, .noise estimate (uV) | <= 4.5 | 8.1 | 7.1 | 8.9 | own row, pending |
-| model rows: SNDR, offset after calibration, calibration clocks, agreement | | | | | pending: the model is not built |
-| calibration logic: bench, reset, route, slack | | | | | pending: not built |
+| row | limit | tt | ss_cold | ff_hot | source | state |
+|---|---|---|---|---|---|---|
+| ota1 DC gain, CMFB clocked (dB) | >= 66 | 70.7 | 71.9 | 69.0 | extracted | met |
+| ota1 phase margin, lower of both phases (deg) | >= 55 | 69.4 | 73.5 | 62.3 | extracted | met |
+| ota1 0.4 V step to 0.1 %, worst of codes 0, 32, 63 (ns) | <= 80 | 59.6 | 64.2 | 49.0 | extracted | met, here and in signoff/ota1.toml |
+| ota1 CMFB recovery (clocks) | <= 16 | 1 | 0 | 1 | extracted | met |
+| ota2 phase margin, lower of both phases (deg) | >= 55 | 91.4 | 91.5 | 91.4 | schematic | met |
+| ota2 CMFB recovery (clocks) | <= 16 | 4 | 3 | 5 | schematic | met |
+| bias start-up after a 1 us / 100 us ramp (us) | <= 5 | 0 / 0 | 0.18 / 0 | 0 / 0 | schematic | met |
+| ones in 256 clocks at +0.25 V, minus 192 | +-4 | 0 | 0 | 0 | extracted ota1 | met |
+| worst 256-clock window of a -6 dBFS 10 kHz sine, ones minus the window's ideal count | +-4 | +0.74 | | | extracted ota1 | met |
+| power at 1.2 V, 27 C (mW) | <= 1.2 | 0.58 | | | extracted ota1 | met |
+| CAL high, code 0: ones minus 128 | -12 to -2 | -6 | -6 | -7 | extracted ota1 | own row, met |
+| CAL high, code 63: ones minus 128 | 2 to 12 | +6 | +6 | +6 | extracted ota1 | own row, met |
+| trim range (mV) | >= 20 | 24.1 | 23.3 | 24.5 | extracted ota1 | own row, met |
+| trim step, smallest and largest (mV) | 0.65 to 0.86 | 0.761 / 0.775 | 0.734 / 0.752 | 0.774 / 0.784 | extracted ota1 | own rows, met |
+| comparator decision at 1 mV (ns) | <= 10 | 0.68 | 1.07 | 0.42 | schematic | own row, met |
+| comparator offset, 20 mismatch samples at tt (mV) | +-10 | -3.91 to +3.65 | | | schematic | own row, met |
+| bootstrapped switch, largest on-resistance (ohm) | <= 400 | 193 | 246 | 165 | schematic | own row, met |
+| transmission gate, largest on-resistance over 0.33 to 0.87 V (kohm) | <= 20 | 11.5 | 17.6 | 8.0 | schematic | own row, met |
+| clock non-overlap (ns) | >= 1.0 | 1.60 | 1.61 | 1.52 | schematic | own row, met |
+| ota1 input-referred thermal noise at 1 MHz, .noise estimate (nV/rtHz) | <= 12 | 12.1 | 10.3 | 13.2 | extracted | own row, pending after three attempts |
+| ota1 input-referred flicker noise in 20 kHz, .noise estimate (uV) | <= 4.5 | 8.1 | 7.3 | 8.7 | extracted | own row, pending after three attempts |
+| model rows: SNDR, offset after calibration, calibration clocks, agreement | | | | | | pending: the model is not built |
+| calibration logic: bench, reset, route, slack | | | | | | pending: not built |
 
-At tt the modulator draws 0.45 mA from VDDA and 6 uA from VDDD (sdm_dc). The transistor modulator simulates at 7 to 8 s of CPU per clock, and doc/simulation_time.md records what was measured and tried. The last whole CI run took 67 minutes on 8 cores, most of it in the 280-clock modulator decks, which signoff runs in parallel.
+At tt the modulator draws 0.48 mA from VDDA and 5.9 uA from VDDD (sdm_dc). ota1's layout is 118.0 um by 156.3 um, 18433 um2 (`signoff run signoff/ota1.toml`, which also signs off its DRC, LVS and extracted settling at all three corners, SIGNOFF PASS in the same CI run).
+
+Figures from runs outside CI, each recorded in doc/ with the command that made it:
+
+| what | result | record |
+|---|---|---|
+| transistor sine record, 4096 clocks at tt (`make sine`) | not run yet: 8 to 10 hours of CPU at today's speed | doc/sine_record.md |
+| each block's shortest bench at the crossings (`make crossings`) | every row met | doc/crossings.md |
+| first-integrator offset before trim, 40 mismatch samples a corner (`make offset`) | largest 1.46 mV, sigma 0.36 to 0.43 mV, against a trim range of 23 mV or more | doc/mismatch.md |
+| sdm_dc at tt against commit b6031db, side by side (`make speed`) | 1.08 of its CPU a clock with the extracted ota1, 1.00 of its Newton iterations | doc/simulation_time.md |
+
+The transistor modulator still simulates at 7 to 8 s of CPU a clock, about what it did before this round. The plan asks for half, and the looser solver settings that would give most of it stop long runs (doc/simulation_time.md). The 280-clock modulator decks and the 536-clock tracking deck therefore set the CI time, which is 103 minutes against the plan's 45. Since that run the ota1 configuration runs beside the modulator's instead of before it, which takes its 6 minutes off the total.
 
 ## Running it
 
-Two commands do all set-up on a fresh machine with the IHP SG13G2 kit, ngspice, xschem and `signoff`:
+Two commands do all set-up on a fresh machine with the IHP SG13G2 kit, ngspice, xschem, Magic, KLayout and `signoff`:
 
 | what | command |
 |---|---|
+| the tests: pytest, the ota1 layout and its extraction, then every sign-off configuration whole | `make check` |
 | the transistor modulator converting +0.25 V at typical (about 40 minutes) | `make convert` |
-| the tests: pytest, then every sign-off configuration whole | `make check` |
 
-`make check` is what CI runs; .ci/run adds the printing of the pending list. The -6 dBFS sine record of sdm_sine is the specification's transistor-level SNDR run, but at the measured 6 to 8 s of CPU per clock its 4160 clocks take about 7 hours, so it times out in every run for now (doc/simulation_time.md).
+`make check` is what CI runs, and .ci/run adds the printing of the pending list. `make` alone writes the netlists: xschem's plain netlist of each cell in build/lvs/ and the simulated one, with the estimated wire loads of cells/NAME.wire, in build/sim/. `make extracted` draws ota1 (build/layout/ota1.gds), extracts it and folds the fingers into build/extracted/ota1_folded.spice, and `make layout-png` renders doc/ota1_layout.png.
 
-`make` alone writes the netlists: xschem's plain netlist of each cell in build/lvs/ and the simulated one, with the estimated wire loads of cells/NAME.wire, in build/sim/.
+Runs too long for CI are make targets that record their results in doc/:
+
+| target | what | time |
+|---|---|---|
+| `make sine` | the 4096-clock transistor sine record at tt, SNDR, spectrum, commit and CPU time | 8 to 10 hours |
+| `make crossings` | each block's shortest bench at ss_cold and three crossings (signoff/long/crossings.toml) | about 40 minutes |
+| `make offset` | 40 mismatch samples of the first integrator's offset at each corner (signoff/long/offset.toml) | about 20 minutes a corner on one core |
+| `make speed` | sdm_dc at tt for 40 clocks against commit b6031db, side by side | about 10 minutes |
 
 ## Sign-off
 
-The project needs the `signoff` command installed on the machine. It runs the benches of signoff/reuna_trim.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch where a row asks for it, and holds every figure to the specification's limits in signoff/reuna_trim.limits.toml, an unchanged copy of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row, cell and planted fault of the specification that is not met or not built yet, with its reason. CI prints that list on every run.
+The project needs the `signoff` command installed on the machine. It runs the benches of signoff/reuna_trim.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch where a row asks for it, and holds every figure to the specification's limits in signoff/reuna_trim.limits.toml, an unchanged copy of the locked limits. signoff/ota1.toml signs off the drawn ota1 alone (DRC, LVS, extraction and its settling row, from the locked signoff/ota1.limits.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row, cell and planted fault of the specification that is not met or not built yet, with its reason. CI prints that list on every run.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | cells/ | xschem schematics of the leaf cells, their wire-load tables, the bootsw symbol |
+| layout/ | the Magic script that draws ota1, and the EXTBlock step for its resistors |
 | spice/ | sc1, sc2 (integrator capacitors and switches) and sdm (the modulator) |
 | benches/ | ngspice testbenches, one deck per bench |
-| reuna/ | bitstream measurements (ones count, SNDR), Python with numpy and scipy |
-| tests/ | pytest tests of the measurements; tests/cases/ holds their inputs, tests/faults/ the planted faults |
-| signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design review, design notes, simulation time |
+| reuna/ | bitstream measurements (ones count, tracking windows, SNDR), Python with numpy and scipy |
+| scripts/ | wire loads, finger folding, the long runs, the speed run, the layout picture |
+| tests/ | pytest tests of the measurements and the finger folding; tests/cases/ holds their inputs, tests/faults/ the planted faults |
+| signoff/ | sign-off configurations (the modulator, and ota1 drawn), locked limits, pending list; signoff/long/ holds the configurations of the runs outside CI |
+| doc/ | design review, design notes, simulation time, crossings, mismatch, sine record, noise attempts, the ota1 layout picture |

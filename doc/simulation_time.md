@@ -79,3 +79,27 @@ The solver settings and the 1 ns maximum step stay as they were, so the half of 
 | 30 | work tree, 1 ohm in series with each 1 nF bench capacitor | did not stop in 74 clocks | |
 
 The runs with trtol 25 and 30 stopped at the same instants with the Sparse matrix solver instead of KLU, so the matrix solver is not the cause. Until the stop is understood, a looser tolerance or a longer maximum step risks the 280-clock decks at every corner, and with them CI. Runs 9 to 12 show what they would give once it is: about 40 % fewer iterations than b6031db.
+
+## Time of every bench in CI
+
+The table comes from the .ci/run on a fresh clone of commit a7912b4 (2026-12-21, 103 minutes on 8 cores, with up to four other simulations sharing the machine in its first 35 minutes). It gives wall minutes, from each run's deck to the end of its log, made by `python3 scripts/bench_times.py build/signoff/reuna_trim build/signoff/ota1` in that clone. The modulator decks (ten runs, 506 of the 651 minutes in all) set CI's time. sdm_track alone took 89 of its 110 allowed minutes, and the last two sdm_cal runs could only start once the first sdm_dc runs had freed their cores.
+
+| configuration | bench | runs | longest (min) | sum (min) |
+|---|---|---|---|---|
+| reuna_trim | sdm_track | 1 | 88.8 | 88.8 |
+| reuna_trim | sdm_dc | 3 | 47.6 | 141.8 |
+| reuna_trim | sdm_cal | 6 | 46.6 | 275.0 |
+| reuna_trim | ota1_ac | 3 | 18.9 | 55.8 |
+| reuna_trim | ota1_settle | 3 | 5.8 | 17.2 |
+| reuna_trim | trim_sweep | 3 | 5.7 | 16.8 |
+| ota1 | ota1_settle | 3 | 4.9 | 14.3 |
+| reuna_trim | ota1_gain | 3 | 4.1 | 11.1 |
+| reuna_trim | ota1_cm | 3 | 4.0 | 11.6 |
+| reuna_trim | ota2_ac | 3 | 1.4 | 3.9 |
+| reuna_trim | ota2_cm | 3 | 0.6 | 1.7 |
+| reuna_trim | comp_tb | 23 | 0.6 | 11.0 |
+| reuna_trim | clkgen_tb | 3 | 0.6 | 1.7 |
+| reuna_trim | bootsw_tb | 3 | 0.4 | 0.9 |
+| reuna_trim | bias_start | 6 | 0.1 | 0.4 |
+| reuna_trim | ota1_noise | 3 | 0.0 | 0.1 |
+| reuna_trim | tg_tb | 3 | 0.0 | 0.0 |
