@@ -2,7 +2,7 @@
 set -euo pipefail
 
 base=${1:-b6031db}     # commit whose circuit is the base side
-clocks=${2:-40}        # clocks counted after the lead-in
+clocks=${2:-40}        # clocks counted after its lead-in
 maxstep=${3:-}         # maximum step added to the work side's .tran line, to try that change first
 root=$(pwd)
 out=$root/build/speed
@@ -81,7 +81,7 @@ status=0
 wait -n || status=1
 wait -n || status=1
 [ $status -eq 0 ] || { echo "speed: an ngspice run failed, see $out/*/run.log" >&2; exit 1; }
-if grep -l -i -e "too small" -e "aborted" -e "error" "$out"/base/run.log "$out"/work/run.log; then
+if grep -l -i -e "too small" -e "aborted" -e "error" "$out"/{base,work}/run.log; then
   echo "speed: a transient run stopped early, see the log named above" >&2
   exit 1
 fi
@@ -122,7 +122,7 @@ def samples(side):
 
 
 base, work = window("base"), window("work")
-print(f"sdm_dc at tt, {clocks} clocks after the lead-in, figures a clock"
+print(f"sdm_dc at tt, {clocks} clocks after its lead-in, figures a clock"
       + (f", work side with a {sys.argv[5]} maximum step" if sys.argv[5] else ""))
 print("| side | CPU (s) | accepted points | rejected points | Newton iterations |")
 print("|---|---|---|---|---|")

@@ -38,7 +38,7 @@ Merging edges in time does not save much, because the step control resolves ever
 
 ## What was tried
 
-Every run below is sdm_dc at tt, 40 clocks after the lead-in, with the tolerances of the decks (reltol 1e-4, gear, itl4 100, vntol 10 uV, abstol 10 pA) and a 1 ns maximum step unless the row says otherwise. Bits and y1 are compared with the row named in the last column, and y1 is the largest difference at the end of phase 2 over the 40 clocks. The machine was fully loaded, so CPU seconds are left out.
+Every run below is sdm_dc at tt, 40 clocks after the deck's lead-in, with the tolerances of the decks (reltol 1e-4, gear, itl4 100, vntol 10 uV, abstol 10 pA) and a 1 ns maximum step unless the row says otherwise. Bits and y1 are compared with the row named in the last column, and y1 is the largest difference at the end of phase 2 over the 40 clocks. The machine was fully loaded, so CPU seconds are left out.
 
 | run | circuit | change | accepted | rejected | Newton iterations | against | bits | y1 (mV) |
 |---|---|---|---|---|---|---|---|---|
