@@ -12,6 +12,13 @@ def bits_to_levels(bits):
     return 2.0 * bits - 1.0
 
 
+def power_spectrum(samples):
+    """Power in each bin of a Hann-windowed record, from DC up."""
+    samples = np.asarray(samples, dtype=float)
+    window = windows.hann(len(samples), sym=False)
+    return np.abs(np.fft.rfft(samples * window)) ** 2
+
+
 def sndr_db(samples, sample_rate, tone_hz, band_hz):
     """SNDR in dB of a coherent tone in 0..band_hz, with a Hann window.
 
@@ -32,8 +39,7 @@ def sndr_db(samples, sample_rate, tone_hz, band_hz):
     if not 3 <= tone_bin <= band_bin - 2:
         raise ValueError(f"tone bin {tone_bin} is not inside the band of {band_bin} bins")
 
-    window = windows.hann(count, sym=False)
-    spectrum = np.abs(np.fft.rfft(samples * window)) ** 2
+    spectrum = power_spectrum(samples)
     signal_bins = [tone_bin - 1, tone_bin, tone_bin + 1]
     noise_bins = [k for k in range(2, band_bin + 1) if k not in signal_bins]
     signal = spectrum[signal_bins].sum()

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from reuna.bitstream import load_trace, sample_bits  # noqa: E402
-from reuna.spectrum import bits_to_levels  # noqa: E402
+from reuna.spectrum import bits_to_levels, power_spectrum  # noqa: E402
 
 OUT = ROOT / "build" / "sine"
 RUN = OUT / "spec" / "sdm_sine" / "tt"
@@ -42,12 +42,10 @@ def plot_spectrum(path):
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from scipy.signal import windows
 
     time_axis, value = load_trace(RUN / "d.txt")
     bits = sample_bits(time_axis, value, FIRST_READ, PERIOD, COUNT, 0.5)
-    window = windows.hann(COUNT, sym=False)
-    spectrum = np.abs(np.fft.rfft(bits_to_levels(bits) * window)) ** 2
+    spectrum = power_spectrum(bits_to_levels(bits))
     spectrum /= spectrum.max()
     frequency = np.arange(len(spectrum)) / (COUNT * PERIOD)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
