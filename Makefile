@@ -93,3 +93,9 @@ layout-png: layout
 # sdm_dc at tt for 40 clocks, commit b6031db against the work tree, run side by side
 speed: setup
 	bash scripts/speed.sh b6031db 40
+
+# Newton trace: a wrapper around the kit's PSP103 library that writes every Newton iteration
+# from a given time on (scripts/newton_trace.c, read by scripts/newton_trace.py)
+build/newton_trace.osdi: scripts/newton_trace.c
+	mkdir -p build
+	gcc -O2 -Wall -shared -fPIC -o $@ $< -ldl

@@ -64,7 +64,7 @@ Figures from runs outside CI, each recorded in doc/ with the command that made i
 | first-integrator offset before trim, 40 mismatch samples a corner (`make offset`) | largest 1.46 mV, sigma 0.36 to 0.43 mV, against a trim range of 23 mV or more | doc/mismatch.md |
 | sdm_dc at tt against commit b6031db, side by side (`make speed`) | 1.08 of its CPU a clock with the extracted ota1, 1.00 of its Newton iterations | doc/simulation_time.md |
 
-The transistor modulator still simulates at 7 to 8 s of CPU a clock, about what it did before this round. The plan asks for half, and the looser solver settings that would give most of it stop long runs (doc/simulation_time.md). The 280-clock modulator decks and the 536-clock tracking deck therefore set the CI time, which is 103 minutes against the plan's 45. Since that run the ota1 configuration runs beside the modulator's instead of before it, which takes its 6 minutes off the total.
+The transistor modulator still simulates at 7 to 8 s of CPU a clock, about what it did before this round. The plan asks for half, and the looser solver settings that would give most of it stop long runs (doc/simulation_time.md). The 280-clock modulator decks and the 536-clock tracking deck therefore set the CI time, which was 103 minutes in that run against the plan's 45. The ota1 configuration now runs beside the modulator's instead of before it, and the CI run of commit bf28cca took 82 minutes. The stops of the looser settings come from Newton iterates that overflow when one step holds the phase chain and the comparator's latch; the trace and the runs are in doc/simulation_time.md.
 
 ## Running it
 
@@ -99,7 +99,7 @@ The project needs the `signoff` command installed on the machine. It runs the be
 | spice/ | sc1, sc2 (integrator capacitors and switches) and sdm (the modulator) |
 | benches/ | ngspice testbenches, one deck per bench |
 | reuna/ | bitstream measurements (ones count, tracking windows, SNDR), Python with numpy and scipy |
-| scripts/ | wire loads, finger folding, the long runs, the speed run, the layout picture |
-| tests/ | pytest tests of the measurements and the finger folding; tests/cases/ holds their inputs, tests/faults/ the planted faults |
+| scripts/ | wire loads, finger folding, the long runs, the speed run, the layout picture, the Newton trace of a stopped run |
+| tests/ | pytest tests of the measurements, the finger folding and the Newton trace reader; tests/cases/ holds their inputs, tests/faults/ the planted faults |
 | signoff/ | sign-off configurations (the modulator, and ota1 drawn), locked limits, pending list; signoff/long/ holds the configurations of the runs outside CI |
 | doc/ | design review, design notes, simulation time, crossings, mismatch, sine record, noise attempts, the ota1 layout picture |

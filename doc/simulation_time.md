@@ -68,7 +68,7 @@ At ss_cold, b6031db took 538 accepted and 165 rejected points and 2320 iteration
 - The new clock generator and the strobe from P2DB (run 5), 4 % fewer iterations.
 - 0.5 pF of routing capacitance on the CLK net in the decks. Without it the net between Rclk and the clock generator holds no charge, because the model puts each gate's charge behind its gate resistance, and sdm_dc at ss_cold with a 20 ns maximum step stopped with "timestep too small" exactly at the rising corner of the CLK source after 16 clocks. With it the same run went on past that edge, and runs 11 and 12 went through 64 clocks.
 
-The solver settings and the 1 ns maximum step stay as they were, so the half of the CPU that the budget asks for is not reached. A looser truncation tolerance made long runs stop with "timestep too small" at the end of the non-overlap gap, where the slow feedback (F1 or F2) falls and the next phase's gate switches, with trouble reported at vrefp as in every stop we saw:
+The solver settings and the 1 ns maximum step stay as they were, so the half of the CPU that the budget asks for is not reached. A looser truncation tolerance made long runs stop with "timestep too small" at the end of the non-overlap gap, where the slow feedback (F1 or F2) falls and the next phase's gate switches. Every stop named vrefp as the node in trouble:
 
 | trtol | circuit | stopped after | where |
 |---|---|---|---|
@@ -78,7 +78,54 @@ The solver settings and the 1 ns maximum step stay as they were, so the half of 
 | 30 | run 6, bias cell of b6031db | did not stop in 84 clocks | |
 | 30 | work tree, 1 ohm in series with each 1 nF bench capacitor | did not stop in 74 clocks | |
 
-The runs with trtol 25 and 30 stopped at the same instants with the Sparse matrix solver instead of KLU, so the matrix solver is not the cause. Until the stop is understood, a looser tolerance or a longer maximum step risks the 280-clock decks at every corner, and with them CI. Runs 9 to 12 show what they would give once it is: about 40 % fewer iterations than b6031db.
+## Cause of the stops
+
+The runs below are sdm_dc with the deck's tolerances and ota1's folded extraction, on the circuit of commit bf28cca at tt unless the row says otherwise, written as `make speed` writes its work side (24 clocks of lead-in, the run paused there and resumed) and run on 2026-12-21. ngspice solves these decks with its Sparse solver (the log says so; the decks name no solver).
+
+With `.option trtol=30` and a 20 ns maximum step the run stopped after 30.5 clocks, at 7.46066 us, 3.6 ns after the clock began to fall. We ran it again with scripts/newton_trace.c in place of the kit's PSP103 library. That wrapper passes every call on to the kit's library and, from a given time on, writes the solution vector at the start of every Newton iteration; the run gave the same stop at the same instant. scripts/newton_trace.py prints what was tried after the last accepted point:
+
+1. ngspice tried a step of 0.41 ns. In it F1 falls through the phase-2 gate's threshold, and phase 2, P2D, the reference switch drive DPB and the comparator's strobe all switch within the one step. Newton's iterates moved the comparator's latch nodes DI1 and DI2 by 11 and 16 V in the 11th iteration and the bit inverter's node DB in clkgen by -4.4 kV in the 18th; the current of the VDDD source reached 1e77 A in the 20th, and no later iterate came back before the 100 iterations were spent.
+2. ngspice then tries an eighth of the step, and so on. Each try starts from the last iterate of the one before, because the OSDI devices evaluate at that iterate. The second try started from infinities and none came back, until the step fell below ngspice's smallest step.
+
+To repeat a trace, build the wrapper with `make build/newton_trace.osdi`, give the deck `.save all` and a `write` of its raw file, load the wrapper in place of psp103.osdi in the run's .spiceinit, and set TRACE_OSDI to the kit's psp103.osdi, TRACE_FROM to a time shortly before the stop, TRACE_SIZE to ngspice's number of unknowns plus one (1173 for the modulator) and TRACE_OUT to a file. `python3 scripts/newton_trace.py RAW TRACE 1173` then prints the tries.
+
+vrefp is named only as the first node in ngspice's order that failed its convergence test in the last try, the first node that no voltage source fixes: with `rshunt=1e12` the same stop named the node cal. KLU instead of Sparse, gmin at 1e-11, rshunt at 1e12, 10 aF on each trim pin (the only nets without capacitance), and itl4 at 10 in the deck (the trace still shows tries of 100 iterations) all stopped at the same instant with the same iteration count. So the trigger is a step long enough to hold a chain of gates that ends in a latch, and the stop follows because a try that overflowed poisons every shorter try after it.
+
+Two more stops were traced on a variant of clkgen (below) and show the same mechanism by other routes:
+
+- ff_hot, trtol 30, 20 ns: a step of 0.45 ns over the same chain converged in 19 iterations but failed the truncation test. The try of 0.12 ns started from its switched state, and the comparator's nodes swung by 45 V between iterations before they settled. The try of 0.076 ns started from there and overflowed within ten iterations (DB moved by -5 kV).
+- tt, trtol 30, 20 ns: the run stopped at the rising clock edge of clock 104 exactly. From the accepted point at the start of the CLK ramp ngspice tried a step of 2 ns, longer than the 1 ns ramp, so at that edge the corner at the end of the ramp was not kept as a breakpoint. The whole phase chain and the comparator switched within the step, and it overflowed within 35 iterations. The trapezoidal run below stopped at the same instant. We take this to be a rounding in the source's period arithmetic at that edge, which we have not shown.
+
+| run | circuit | settings, besides the deck's | corner | clocks | stopped | Newton iterations a clock | bits against the deck's settings | y1 at 40 clocks (mV) |
+|---|---|---|---|---|---|---|---|---|
+| D0 | bf28cca | none (1 ns maximum step) | tt | 124 | no | 2340 | | |
+| D1 | bf28cca | trtol 30, 20 ns | tt | 30.5 | yes | | | |
+| D2 | bf28cca | as D1, cshunt 10 aF on every net | tt | 124 | no | 1400 | differ from clock 94 | 0.059 |
+| D3 | bf28cca | as D2 | ss_cold | 0 (0.47 us, in the supply ramp) | yes | | | |
+| D4 | bf28cca | as D2 | ff_hot | 124 | no | 1425 | | |
+| D5 | bf28cca | trtol 30, 20 ns, trapezoidal | tt | 104 | yes, at a clock edge | 1968 | | |
+| D6 | bf28cca | trtol 30, 20 ns, maxord 1 | tt | 124 | no | 4592 | | |
+| D7 | bf28cca | reltol 1e-3, trtol 3, 20 ns | tt | 124 | no | 1345 | same over 99 clocks | 0.014 |
+| D8 | bf28cca | reltol 1e-3, trtol 7, 20 ns | tt | 124 | no | 1011 | differ from clock 1 | |
+| D9 | bf28cca | reltol 1e-3, trtol 7, 1 ns | tt | 33 | yes | | | |
+| D10 | bf28cca | trtol 30, 20 ns | ss_cold | 124 | no | 1309 | | |
+| D11 | bf28cca | reltol 1e-3, trtol 3, 20 ns | ss_cold | 124 | no | 1247 | | |
+| D12 | squared delay | none (1 ns maximum step) | tt | 124 | no | 2510 | same over 99 clocks against D0 | 0.005 |
+| D13 | squared delay | trtol 30, 20 ns | tt | 104 | yes, at a clock edge | | | |
+| D14 | squared delay | trtol 30, 20 ns | ss_cold | 174 | no | | | |
+| D15 | squared delay | trtol 30, 20 ns | ff_hot | 33.5 | yes | | | |
+| D16 | squared delay | reltol 1e-3, trtol 3, 20 ns | tt | 174 | no | 1399 | same over 99 clocks against D12 | 0.016 |
+| D17 | squared delay | reltol 1e-3, trtol 7, 20 ns | tt | 174 | no | 1035 | differ from clock 27 | |
+
+Iterations a clock are taken over the clocks after the lead-in; b6031db took 2354 in the same way (run 1 above). The bits compare the first 99 clocks after the lead-in with D0 (D16 and D17 with D12), and y1 is the largest difference at the end of phase 2 over the first 40 of them.
+
+The squared delay is a variant of clkgen that we tried as a cure: the delay's second inverters (F1, F2) at minimum length, so that the slow ramp reaches the phase gates as a sharp edge, and the first ones at L = 3.2 um to keep the non-overlap (1.77, 1.85 and 1.63 ns at tt, ss_cold and ff_hot from clkgen_tb). It did not stop the stops (D13, D15) and took 7 % more iterations at the deck's settings (D12), so it was not kept.
+
+What follows:
+
+- The rate of stops grows with the truncation tolerance and the maximum step. At the deck's settings no stop has been seen in the CI runs (ten modulator runs of 280 to 536 clocks each). At trtol 30 and 20 ns the runs above stopped after 30 to 104 clocks, and the runs that did not stop prove little, because a stop depends on where the time points fall.
+- reltol 1e-3 with trtol 3 and a 20 ns step (D7, D11, D16) gives the same bits and y1 within 0.016 mV at 0.57 of b6031db's iterations, and did not stop in 124 to 174 clocks, but its steps are as long as those of trtol 30, and D9 with a 1 ns step stopped. No setting is kept that has not shown it runs every CI deck at every corner without a stop.
+- A cure would let no step hold the phase chain and the comparator's regeneration, or restart a rejected step from the accepted solution. The first asks for short steps wherever the chain may start, which is what today's tolerance gives; the second is ngspice's behaviour with OSDI devices and not the project's to change. The circuit's levers that remain are fewer devices (every iteration evaluates all of the about 290 PSP devices) and fewer sequential edges, and neither halves the CPU on its own: the edge changes of run 5 gave 4 %.
 
 ## Time of every bench in CI
 
