@@ -117,7 +117,7 @@ Two more stops were traced on a variant of clkgen (below) and show the same mech
 | D16 | squared delay | reltol 1e-3, trtol 3, 20 ns | tt | 174 | no | 1399 | same over 99 clocks against D12 | 0.016 |
 | D17 | squared delay | reltol 1e-3, trtol 7, 20 ns | tt | 174 | no | 1035 | differ from clock 27 | |
 
-Iterations a clock are taken over the clocks after the lead-in; b6031db took 2354 in the same way (run 1 above). The bits compare the first 99 clocks after the lead-in with D0 (D16 and D17 with D12), and y1 is the largest difference at the end of phase 2 over the first 40 of them.
+Iterations a clock are taken over the clocks after the deck's lead-in; b6031db took 2354 in the same way (run 1 above). The bits compare the first 99 counted clocks with D0 (D16 and D17 with D12), and y1 is the largest difference at the end of phase 2 over the first 40 of them.
 
 The squared delay is a variant of clkgen that we tried as a cure: the delay's second inverters (F1, F2) at minimum length, so that the slow ramp reaches the phase gates as a sharp edge, and the first ones at L = 3.2 um to keep the non-overlap (1.77, 1.85 and 1.63 ns at tt, ss_cold and ff_hot from clkgen_tb). It did not stop the stops (D13, D15) and took 7 % more iterations at the deck's settings (D12), so it was not kept.
 
