@@ -64,7 +64,7 @@ Figures from runs outside CI, each recorded in doc/ with the command that made i
 | first-integrator offset before trim, 40 mismatch samples a corner (`make offset`) | largest 1.46 mV, sigma 0.36 to 0.43 mV, against a trim range of 23 mV or more | doc/mismatch.md |
 | sdm_dc at tt against commit b6031db, side by side (`make speed`) | 1.08 of its CPU a clock with the extracted ota1, 1.00 of its Newton iterations | doc/simulation_time.md |
 
-The transistor modulator still simulates at 7 to 8 s of CPU a clock, about what it did before this round. The plan asks for half, and the looser solver settings that would give most of it stop long runs (doc/simulation_time.md). The 280-clock modulator decks and the 536-clock tracking deck therefore set the CI time, which was 103 minutes in that run against the plan's 45. The ota1 configuration now runs beside the modulator's instead of before it, and the CI run of commit bf28cca took 82 minutes. The stops of the looser settings come from Newton iterates that overflow when one step holds the phase chain and the comparator's latch; the trace and the runs are in doc/simulation_time.md.
+The transistor modulator still simulates at 7 to 8 s of CPU a clock, about what it did before this round. The plan asks for half, and the looser solver settings that would give most of it stop long runs (doc/simulation_time.md). The 280-clock modulator decks and the 536-clock tracking deck therefore set the CI time, which was 103 minutes in that run against the plan's 45. The ota1 configuration now runs beside the modulator's instead of before it, and the CI runs of commits bf28cca and 62580cb took 82 and 93 minutes. The stops of the looser settings come from Newton iterates that overflow when one step holds the phase chain and the comparator's latch; the trace and the runs are in doc/simulation_time.md.
 
 ## Running it
 

@@ -29,3 +29,5 @@ No sample lies outside the trim range at any corner, and the largest offset uses
 Before the layout landed, the first version of the deck gave mean 0.332 mV, sigma 0.613 mV and -0.871 to +1.608 mV over 40 samples at tt on the schematic ota1 with wire loads. The extracted netlist orders its devices differently, so the same seeds draw other samples. Its lower sigma at tt (0.394 mV) was not looked into.
 
 One sample takes 29.2 s of CPU at tt and 38.8 s at ss_cold (`/usr/bin/time` on the final deck with the schematic ota1, samples 1 and 3, library load included; the extracted ota1 was not timed alone, and its 40 samples at ss_cold took 22 minutes on one core of the shared machine), so ss_cold runs over the 30 s a sample that the plan's simulation-time table allows for the offset runs.
+
+A shorter deck was measured on 2026-12-21 and not adopted. With the extracted ota1 at ss_cold (samples 1 and 2, the run folders of `signoff sim signoff/long/offset.toml ota1_offset --corner ss_cold --samples 2`, copied and changed by hand), reading y1 at clocks 8 and 10 instead of 8 and 12 (the bit pattern cancels over two clocks, so the offset is 3/2 of the drift) and running trtol 15 took 11,767 and 11,451 Newton iterations against 16,613 and 16,210 for the deck (0.71), and moved the offset by -4.2 and -6.4 uV. The same deck cut to a 10 ns run took 8 s of CPU, spent before any clock is simulated, so a sample would still take about 30 s at ss_cold (ngspice's transient time 22.0 s against 29.0 s, with other runs on the machine). A 0.5 us supply ramp in addition saved no iterations and moved one offset by 15 uV. The deck stays as it is until the model's offset row sets how it is run.
