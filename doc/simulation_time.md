@@ -150,3 +150,25 @@ The table comes from the .ci/run on a fresh clone of commit a7912b4 (2026-12-21,
 | reuna_trim | bias_start | 6 | 0.1 | 0.4 |
 | reuna_trim | ota1_noise | 3 | 0.0 | 0.1 |
 | reuna_trim | tg_tb | 3 | 0.0 | 0.0 |
+
+The .ci/run on a fresh clone of commit 62580cb (2026-12-21, 93 minutes on 8 cores with an empty HOME, no other simulation on the machine) gave the table below, made the same way. sdm_track started 9 minutes into the run, after the set-up, the layout and its extraction, and its 81 minutes set the end; the ota1 configuration ran beside the modulator's.
+
+| configuration | bench | runs | longest (min) | sum (min) |
+|---|---|---|---|---|
+| reuna_trim | sdm_track | 1 | 81.2 | 81.2 |
+| reuna_trim | sdm_dc | 3 | 44.0 | 130.9 |
+| reuna_trim | sdm_cal | 6 | 43.5 | 255.5 |
+| reuna_trim | ota1_ac | 3 | 18.9 | 56.2 |
+| ota1 | ota1_settle | 3 | 8.3 | 24.4 |
+| reuna_trim | ota1_settle | 3 | 8.3 | 23.2 |
+| reuna_trim | ota1_gain | 3 | 6.0 | 16.7 |
+| reuna_trim | trim_sweep | 3 | 5.3 | 15.5 |
+| reuna_trim | ota1_cm | 3 | 3.3 | 8.5 |
+| reuna_trim | ota2_ac | 3 | 1.0 | 2.7 |
+| reuna_trim | comp_tb | 23 | 0.6 | 10.3 |
+| reuna_trim | clkgen_tb | 3 | 0.5 | 1.4 |
+| reuna_trim | ota2_cm | 3 | 0.4 | 1.2 |
+| reuna_trim | bootsw_tb | 3 | 0.3 | 0.8 |
+| reuna_trim | bias_start | 6 | 0.1 | 0.3 |
+| reuna_trim | ota1_noise | 3 | 0.0 | 0.1 |
+| reuna_trim | tg_tb | 3 | 0.0 | 0.0 |
