@@ -7,6 +7,8 @@ iteration. Solution entries are named by matching their values at the start of t
 try with the raw file's last row; an entry whose value is not unique there keeps its index.
 
     python3 scripts/newton_trace.py RAW TRACE SIZE [ITERATIONS]
+
+ITERATIONS (default 30) is how many iterations of each try are printed.
 """
 import sys
 
@@ -62,11 +64,11 @@ def main():
         match = np.flatnonzero(np.abs(last[1:] - start[i]) <= 1e-13 * max(1e-3, abs(start[i])))
         label[i] = names[match[0] + 1] if len(match) == 1 else f"#{i}"
     print(f"last accepted point {last[0]:.9e} s")
-    tries = np.split(np.arange(begin, len(times)), np.flatnonzero(np.diff(times[begin:]))[:] + 1)
+    tries = np.split(np.arange(begin, len(times)), np.flatnonzero(np.diff(times[begin:])) + 1)
     for k, tried in enumerate(tries):
         print(f"try {k + 1}: step {1e9 * (times[tried[0]] - last[0]):.4f} ns, {len(tried)} iterations")
         previous = vectors[tried[0]]
-        for j in tried[1:shown]:
+        for j in tried[1:shown + 1]:
             change = vectors[j] - previous
             previous = vectors[j]
             size_of = np.where(np.isnan(change), np.inf, np.abs(change))

@@ -66,7 +66,7 @@ At ss_cold, b6031db took 538 accepted and 165 rejected points and 2320 iteration
 ## What was kept
 
 - The new clock generator and the strobe from P2DB (run 5), 4 % fewer iterations.
-- 0.5 pF of routing capacitance on the CLK net in the decks. Without it the net between Rclk and the clock generator holds no charge, because the model puts each gate's charge behind its gate resistance, and sdm_dc at ss_cold with a 20 ns maximum step stopped with "timestep too small" exactly at the rising corner of the CLK source after 16 clocks. With it the same run went on past that edge, and runs 11 and 12 went through 64 clocks.
+- 0.5 pF of routing capacitance on the CLK net in the decks. Without it the net between Rclk and the clock generator holds no charge, because the model puts each gate's charge behind its gate resistance, and sdm_dc at ss_cold with a 20 ns maximum step stopped with "timestep too small" exactly at the rising corner of the CLK source after 16 clocks. With it the same run went on past that edge, and runs 11 and 12 went through 64 clocks. It does not remove every stop at a clock edge: D5 and D13 below stopped at the 104th edge with it in place.
 
 The solver settings and the 1 ns maximum step stay as they were, so the half of the CPU that the budget asks for is not reached. A looser truncation tolerance made long runs stop with "timestep too small" at the end of the non-overlap gap, where the slow feedback (F1 or F2) falls and the next phase's gate switches. Every stop named vrefp as the node in trouble:
 
