@@ -20,8 +20,25 @@ Vt0 t0_s 0 0
 * through the supply ramp before anything is measured.
 .tran 1n {tclk+(first+counted)*period}
 .control
+* A checkpoint every 256 recorded clocks writes the bits so far and prints how far the run got,
+* so that a run cut short still leaves its record.
+let k = 1
+while k < 16
+  let tk = 1.5e-6 + (64 + 256*k)*195.3125e-9
+  stop when time = $&tk
+  let k = k + 1
+end
 run
+let k = 1
+while k < 16
+  wrdata d.txt v(d)
+  let clocks = 256*k
+  echo "checkpoint: $&clocks of 4096 recorded clocks"
+  resume
+  let k = k + 1
+end
 wrdata d.txt v(d)
+echo "checkpoint: 4096 of 4096 recorded clocks"
 quit
 .endc
 .end

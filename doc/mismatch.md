@@ -28,6 +28,34 @@ No sample lies outside the trim range at any corner, and the largest offset uses
 
 Before the layout landed, the first version of the deck gave mean 0.332 mV, sigma 0.613 mV and -0.871 to +1.608 mV over 40 samples at tt on the schematic ota1 with wire loads. The extracted netlist orders its devices differently, so the same seeds draw other samples. Its lower sigma at tt (0.394 mV) was not looked into.
 
-One sample takes 29.2 s of CPU at tt and 38.8 s at ss_cold (`/usr/bin/time` on the final deck with the schematic ota1, samples 1 and 3, library load included; the extracted ota1 was not timed alone, and its 40 samples at ss_cold took 22 minutes on one core of the shared machine), so ss_cold runs over the 30 s a sample that the plan's simulation-time table allows for the offset runs.
+## Time a sample
 
-A shorter deck was measured on 2026-12-21 and not adopted. With the extracted ota1 at ss_cold (samples 1 and 2, the run folders of `signoff sim signoff/long/offset.toml ota1_offset --corner ss_cold --samples 2`, copied and changed by hand), reading y1 at clocks 8 and 10 instead of 8 and 12 (the bit pattern cancels over two clocks, so the offset is 3/2 of the drift) and running trtol 15 took 11,767 and 11,451 Newton iterations against 16,613 and 16,210 for the deck (0.71), and moved the offset by -4.2 and -6.4 uV. The same deck cut to a 10 ns run took 8 s of CPU, spent before any clock is simulated, so a sample would still take about 30 s at ss_cold (ngspice's transient time 22.0 s against 29.0 s, with other runs on the machine). A 0.5 us supply ramp in addition saved no iterations and moved one offset by 15 uV. The deck stays as it is until the model's offset row sets how it is run.
+The plan's simulation-time table allows 30 s of CPU a sample for the offset runs that the model's offset row will make.
+
+With the first solver settings (Sparse, reltol 1e-4, trtol 7, and ngspice's operating point before the run) one sample took 29.2 s of CPU at tt and 38.8 s at ss_cold (`/usr/bin/time` on the deck with the schematic ota1, samples 1 and 3, library load included; the 40 samples with the extracted ota1 at ss_cold took 22 minutes on one core of the shared machine), so ss_cold ran over the 30 s.
+
+A shorter deck was measured on 2026-12-21 and not adopted. With the extracted ota1 at ss_cold (samples 1 and 2, the run folders of `signoff sim signoff/long/offset.toml ota1_offset --corner ss_cold --samples 2`, copied and changed by hand), reading y1 at clocks 8 and 10 instead of 8 and 12 (the bit pattern cancels over two clocks, so the offset is 3/2 of the drift) and running trtol 15 took 11,767 and 11,451 Newton iterations against 16,613 and 16,210 for the deck (0.71), and moved the offset by -4.2 and -6.4 uV. The same deck cut to a 10 ns run took 8 s of CPU, spent before any clock is simulated, so a sample would still take about 30 s at ss_cold (ngspice's transient time 22.0 s against 29.0 s, with other runs on the machine). A 0.5 us supply ramp in addition saved no iterations and moved one offset by 15 uV.
+
+That fixed cost was mostly the operating point, and a second shorter deck was measured on 2026-12-21 and not adopted either. Every supply starts at 0 V, where ngspice's gmin stepping and source stepping both fail before its transient fallback finds a state: the deck cut to 10 ns took 5.8 s of CPU with the operating point and 1.6 s with `uic`, which starts every node at 0 V, the state of a circuit whose supplies are off. The trial deck added `uic`, KLU, reltol 1e-3 and trtol 3, and kept the clocks and the 4 ns maximum step (a 10 ns step left no time point inside the 8 ns windows that the measures average). Side by side, samples 1 and 2 at each corner of the run folders above, run four at a time from copies of the deck and of the trial deck on a machine with eight simulations running, extracted ota1:
+
+| corner | sample | deck CPU (s) | trial CPU (s) | trial / deck | deck offset (mV) | trial offset (mV) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 34.8 | 24.2 | 0.70 | -0.18873 | -0.18611 |
+| tt | 2 | 32.4 | 22.6 | 0.70 | 0.24074 | 0.24107 |
+| ss_cold | 1 | 42.3 | 25.4 | 0.60 | -0.16595 | -0.16648 |
+| ss_cold | 2 | 39.9 | 24.7 | 0.62 | 0.25667 | 0.25688 |
+| ff_hot | 1 | 35.1 | 21.6 | 0.62 | -0.21472 | -0.21339 |
+| ff_hot | 2 | 34.3 | 22.4 | 0.65 | 0.22470 | 0.22513 |
+
+CPU is user and system time from `/usr/bin/time`, library load included, and the offsets moved by 2.6 uV at most. But over 40 samples (`signoff sim signoff/long/offset.toml ota1_offset --samples 40 -j 4` with the trial deck in place) two of the 40 runs at tt stopped with "timestep too small" (samples 14 and 26, at 2.275 and 1.884 us, each a fraction of a nanosecond after SCAL has fallen, where the bootstrapped CAL switches turn off), and all 40 at ss_cold ran. We then ran samples 14 and 26 at tt with one change at a time:
+
+| settings | sample 14 | sample 26 |
+|---|---|---|
+| trial: KLU, reltol 1e-3, trtol 3, uic | stopped at 2.275 us | stopped at 1.884 us |
+| Sparse, reltol 1e-3, trtol 3, uic | ran, 0.53126 mV | ran, -0.13494 mV |
+| KLU, reltol 1e-4, trtol 7, uic | ran, 0.53037 mV | stopped at 3.056 us |
+| KLU, reltol 1e-3, trtol 3, operating point | ran, 0.53066 mV | ran, -0.13217 mV |
+| KLU, reltol 1e-4, trtol 7, operating point | ran, 0.53027 mV | ran, -0.13112 mV |
+| KLU, reltol 1e-4, trtol 15, uic | ran, 0.53072 mV | ran, -0.13082 mV |
+
+So a stop follows no one setting: it depends on where the time points fall, as the modulator's stops do (Simulation time of the transistor modulator, "Cause of the stops"), and one setting at the deck's own tolerances (KLU with uic) stopped too. The deck keeps its settings, under which the 120 samples of the results above all ran. A sample at ss_cold stays at about 39 s of CPU, over the 30 s that the plan allows, and signoff/pending keeps offset_deck_time.
