@@ -25,7 +25,7 @@ The loop is a Boser-Wooley loop with two delaying integrators, input and DAC wei
 
 ## Results
 
-The figures come from the CI sign-off run of 2026-12-21 (.ci/run in a fresh clone of commit a7912b4 with an empty HOME, 103 minutes on 8 cores, with up to four other simulations sharing the machine in its first 35 minutes). ota1 is drawn, so every bench and the modulator simulate its extracted layout (Magic, capacitance only, fingers folded back into one instance each). The other blocks are schematics with their estimated wire loads, every block biased from the bias cell. The real-number model does not exist yet, so no figure comes from it. Rows marked pending are on signoff/pending.
+The figures come from the CI sign-off run of 2026-12-21 (.ci/run in a fresh clone of commit 485b1d4 with an empty HOME, 98 minutes on 8 cores, with two runs outside CI sharing the machine at the lowest priority). ota1 is drawn, so every bench and the modulator simulate its extracted layout (Magic, capacitance only, fingers folded back into one instance each). The other blocks are schematics with their estimated wire loads, every block biased from the bias cell. The real-number model does not exist yet, so no figure comes from it. Rows marked pending are on signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
@@ -62,9 +62,9 @@ Figures from runs outside CI, each recorded in doc/ with the command that made i
 | transistor sine record, 4096 clocks at tt (`make sine`) | not run yet: 8 to 10 hours of CPU at today's speed | doc/sine_record.md |
 | each block's shortest bench at the crossings (`make crossings`) | every row met | doc/crossings.md |
 | first-integrator offset before trim, 40 mismatch samples a corner (`make offset`) | largest 1.46 mV, sigma 0.36 to 0.43 mV, against a trim range of 23 mV or more | doc/mismatch.md |
-| sdm_dc at tt against commit b6031db, side by side (`make speed`) | 1.08 of its CPU a clock with the extracted ota1, 1.00 of its Newton iterations | doc/simulation_time.md |
+| sdm_dc at tt against commit b6031db, side by side (`make speed`) | 1.08 of its CPU a clock with the extracted ota1, 1.00 of its Newton iterations; 0.60 with the fastest solver setting, which stops whole decks | doc/simulation_time.md |
 
-The transistor modulator still simulates at 7 to 8 s of CPU a clock, about what it did before this round. The plan asks for half, and the looser solver settings that would give most of it stop long runs (doc/simulation_time.md). The 280-clock modulator decks and the 536-clock tracking deck therefore set the CI time, which was 103 minutes in that run against the plan's 45. The ota1 configuration now runs beside the modulator's instead of before it, and the CI runs of commits bf28cca and 62580cb took 82 and 93 minutes. The stops of the looser settings come from Newton iterates that overflow when one step holds the phase chain and the comparator's latch; the trace and the runs are in doc/simulation_time.md.
+The transistor modulator still simulates at 7 to 8 s of CPU a clock, about what it did before this round. The plan asks for half. About three quarters of the CPU is the evaluation of the 290 PSP devices, so only fewer time points can give it, and the looser solver settings that give them stop long runs: the fastest one measured, at 0.60 of the CPU, stopped sdm_dc at ff_hot after 110 clocks and sdm_track after 525 (doc/simulation_time.md). The 280-clock modulator decks and the 536-clock tracking deck therefore set the CI time, which was 98 minutes in that run against the plan's 45. The CI runs of commits bf28cca, 62580cb and a7912b4 took 82, 93 and 103 minutes.
 
 ## Running it
 

@@ -28,11 +28,25 @@ The folding keeps the device count where it was, so the extracted ota1 costs ite
 
 The work tree held the new bias branch of the first OTA (IOTA1 half PTAT and half CTAT) besides the changes below, so its trajectory differs from the base: 4 of the 40 bits differ from clock 29 on, as they may for a changed circuit. An earlier `make speed` with trtol 20 in the work tree gave 5.68 against 8.11 s, 420 against 547 accepted points and 1764 against 2354 iterations (0.75), but trtol 20 was not kept (below).
 
+`make speed` on 2026-12-21, with the work tree's modulator decks changed to KLU, reltol 1e-3, trtol 3 and a 20 ns maximum step (run 19 below, a change that was not committed), commit 2bfa719, extracted ota1:
+
+| side | CPU (s) | accepted points | rejected points | Newton iterations |
+|---|---|---|---|---|
+| b6031db | 9.12 | 547 | 164 | 2354 |
+| work tree, run 19's settings | 5.43 | 245 | 95 | 1335 |
+| work tree / b6031db | 0.60 | 0.45 | 0.58 | 0.57 |
+
+That is the fastest setting measured, and it is still above the budget of half. It stopped a whole deck (D19 below), so the decks were not changed.
+
 The whole sdm_dc deck at tt (`signoff sim`, 280 clocks after the ramp, ota1's folded extraction, work tree as above) took 2234 s of CPU on the loaded machine, and gave 0 counts of conversion error and 0.577 mW.
 
 ## Where the time goes
 
 In b6031db a clock takes 547 accepted and 164 rejected time points and 2354 Newton iterations. About 170 accepted points fall in the 5 ns after each clock edge, where the clock generator, the comparator and the bootstrapped switches switch one after another, and about 190 come from the 1 ns maximum step in between. Listing the nodes that limit the step in each 0.25 ns after an edge (all nodes saved over three clocks, largest third difference) shows the internal gate nodes of the switching transistors, the stack nodes of the NOR gates, the CAL keeper's stack node (the shortest step, 3.5 ps) and the bootstrap nodes.
+
+A profile of sdm_dc at tt (`perf record` on ngspice over the whole run of the supply ramp, the 24-clock lead-in and 8 counted clocks, commit 2bfa719, 2026-12-21) puts 58.5 % of the CPU in the kit's PSP103 library (51.2 % in its evaluation, 5.5 % loading the Jacobian, 1.7 % the right-hand side) and 16.7 % in libm's pow, log and exp, which the same evaluation calls, so about 75 % is device evaluation. ngspice itself (matrix factorisation and solution, and the loading of the other elements) takes 21.5 %, the resistor library 0.6 %. A Newton iteration of the whole circuit costs about 3.5 ms.
+
+A Newton trace over two clocks of the same deck (scripts/newton_trace.c, from 8.14 us) holds 1471 tries of a time point and 4785 iterations. 318 tries took 2 iterations, 582 took 3, 482 took 4 and 89 took 5 to 10, and none ran into the iteration limit. 338 tries (23 %) were followed by a shorter try at an earlier time, so the truncation test rejected them after Newton had converged, and they hold 1362 of the iterations (28 %). The cost is therefore the number of time points, each near the two or three iterations that Newton needs at least, and the rejected points are a quarter of it.
 
 Merging edges in time does not save much, because the step control resolves every switching node on its own. The truncation tolerance is the large lever: it sets how many steps each switching node needs.
 
@@ -56,10 +70,17 @@ Every run below is sdm_dc at tt, 40 clocks after the deck's lead-in, with the to
 | 12 | as 6 | trtol 25, 20 ns step | 256 | 100 | 1441 | 6 | same | 0.051 |
 | 13 | as 6 | trtol 25, 20 ns step, vntol 30 uV | 255 | 100 | 1436 | 6 | same | 0.053 |
 | 14 | as 6 | trtol 25, 20 ns step, abstol 0.1 nA | 256 | 100 | 1426 | 6 | same | 0.039 |
+| 15 | 2bfa719, ota1's folded extraction | none | 556 | 166 | 2343 | | | |
+| 16 | as 15 | KLU | 556 | 164 | 2336 | 15 | same | 0.001 |
+| 17 | as 15 | KLU, 5 ns step | 442 | 174 | 2138 | 15 | same | 0.007 |
+| 18 | as 15 | KLU, 2 ns step | 482 | 170 | 2207 | 15 | same | 0.003 |
+| 19 | as 15 | KLU, reltol 1e-3, trtol 3, 20 ns step | 245 | 95 | 1335 | 15 | same | 0.011 |
 
 The new clock generator (run 5) drops the CK buffer and feeds CLK straight into the phase-2 gate, gives P1DI and P2DI a fast pull-down so that P1D, P2D, SIN, DP and DN rise with their phases while their falling edges keep the 1 ns delay, and replaces the clocked CAL keeper with a weak static one. The comparator is strobed by P2DB instead of P1, after the DAC switches have opened, so that its decision falls among the phase-2 edges. Non-overlap stays at 1.60, 1.61 and 1.52 ns at tt, ss_cold and ff_hot.
 
 The y1 difference grows steadily over the run, by about 1 uV a clock at trtol 30, so the truncation error acts like a small offset of the first integrator. itl4, vntol and abstol change the iterations by 1 % at most, so Newton convergence is not where the time goes. A longer maximum step removes most of the points between edges (run 11 against run 8), but the Newton iterations fall by only 16 %, because the long steps need more iterations each.
+
+Runs 15 to 19 ran together on 2026-12-21 (with one more modulator run beside them on the eight cores) and took 10.09, 9.47, 8.75, 8.91 and 5.54 s of CPU a clock. KLU changes only the linear solver, so it gives 0.94 of the CPU with the same time points and iterations, and runs 17 to 19 give 0.87, 0.88 and 0.55. Run 19 is the setting of D7 below with KLU.
 
 At ss_cold, b6031db took 538 accepted and 165 rejected points and 2320 iterations a clock (4 clocks after a 16-clock lead-in), and the circuit of run 6 with trtol 30 and a 20 ns step took 232, 92 and 1315 over 40 clocks.
 
@@ -67,6 +88,8 @@ At ss_cold, b6031db took 538 accepted and 165 rejected points and 2320 iteration
 
 - The new clock generator and the strobe from P2DB (run 5), 4 % fewer iterations.
 - 0.5 pF of routing capacitance on the CLK net in the decks. Without it the net between Rclk and the clock generator holds no charge, because the model puts each gate's charge behind its gate resistance, and sdm_dc at ss_cold with a 20 ns maximum step stopped with "timestep too small" exactly at the rising corner of the CLK source after 16 clocks. With it the same run went on past that edge, and runs 11 and 12 went through 64 clocks. It does not remove every stop at a clock edge: D5 and D13 below stopped at the 104th edge with it in place.
+
+KLU (run 16) gives 0.94 of the CPU with the same bits and y1 within 1 uV, and it was not taken into the decks either. A stop depends on where the time points fall, and a change of solver moves every deck onto a new trajectory, while the decks as they stand have run without a stop in every CI run so far and give the same time points on every run. It is worth taking together with the next change to the circuit, which moves the trajectories anyway.
 
 The solver settings and the 1 ns maximum step stay as they were, so the half of the CPU that the budget asks for is not reached. A looser truncation tolerance made long runs stop with "timestep too small" at the end of the non-overlap gap, where the slow feedback (F1 or F2) falls and the next phase's gate switches. Every stop named vrefp as the node in trouble:
 
@@ -116,42 +139,47 @@ Two more stops were traced on a variant of clkgen (below) and show the same mech
 | D15 | squared delay | trtol 30, 20 ns | ff_hot | 33.5 | yes | | | |
 | D16 | squared delay | reltol 1e-3, trtol 3, 20 ns | tt | 174 | no | 1399 | same over 99 clocks against D12 | 0.016 |
 | D17 | squared delay | reltol 1e-3, trtol 7, 20 ns | tt | 174 | no | 1035 | differ from clock 27 | |
+| D18 | 2bfa719 | KLU, reltol 1e-3, trtol 3, 20 ns (run 19) | tt | 64 | no | 1335 | same over 40 clocks against run 15 | 0.011 |
+| D19 | 2bfa719 | as D18, the whole sdm_dc deck | ff_hot | 110 | yes, 25 ps into a rising CLK ramp | | | |
+| D20 | 2bfa719 | as D18, the whole sdm_track deck | tt | 525 | yes, in the phase after a falling CLK edge | | | |
 
-Iterations a clock are taken over the clocks after the deck's lead-in; b6031db took 2354 in the same way (run 1 above). The bits compare the first 99 counted clocks with D0 (D16 and D17 with D12), and y1 is the largest difference at the end of phase 2 over the first 40 of them.
+Iterations a clock are taken over the clocks after the deck's lead-in; b6031db took 2354 in the same way (run 1 above). The bits compare the first 99 counted clocks with D0 (D16 and D17 with D12), and y1 is the largest difference at the end of phase 2 over the first 40 of them. D18 to D20 ran on 2026-12-21 with the decks of the work tree changed and not committed, D19 and D20 through `signoff sim signoff/reuna_trim.toml BENCH --corner CORNER`.
 
 The squared delay is a variant of clkgen that we tried as a cure: the delay's second inverters (F1, F2) at minimum length, so that the slow ramp reaches the phase gates as a sharp edge, and the first ones at L = 3.2 um to keep the non-overlap (1.77, 1.85 and 1.63 ns at tt, ss_cold and ff_hot from clkgen_tb). It did not stop the stops (D13, D15) and took 7 % more iterations at the deck's settings (D12), so it was not kept.
 
 What follows:
 
 - The rate of stops grows with the truncation tolerance and the maximum step. At the deck's settings no stop has been seen in the CI runs (ten modulator runs of 280 to 536 clocks each). At trtol 30 and 20 ns the runs above stopped after 30 to 104 clocks, and the runs that did not stop prove little, because a stop depends on where the time points fall.
-- reltol 1e-3 with trtol 3 and a 20 ns step (D7, D11, D16) gives the same bits and y1 within 0.016 mV at 0.57 of b6031db's iterations, and did not stop in 124 to 174 clocks, but its steps are as long as those of trtol 30, and D9 with a 1 ns step stopped. No setting is kept that has not shown it runs every CI deck at every corner without a stop.
+- reltol 1e-3 with trtol 3 and a 20 ns step (D7, D11, D16, and with KLU D18) gives the same bits and y1 within 0.016 mV at 0.57 of b6031db's iterations and 0.60 of its CPU, and did not stop in 64 to 174 clocks, but its steps are as long as those of trtol 30, and D9 with a 1 ns step stopped. On the whole decks it stopped sdm_dc at ff_hot after 110 clocks (D19), at the start of a CLK ramp as D5 and D13 did, and sdm_track at tt after 525 of its 536 clocks (D20). So it is not kept.
 - A cure would let no step hold the phase chain and the comparator's regeneration, or restart a rejected step from the accepted solution. The first asks for short steps wherever the chain may start, which is what today's tolerance gives; the second is ngspice's behaviour with OSDI devices and not the project's to change. The circuit's levers that remain are fewer devices (every iteration evaluates all of the about 290 PSP devices) and fewer sequential edges, and neither halves the CPU on its own: the edge changes of run 5 gave 4 %.
 
 ## Time of every bench in CI
 
-The table comes from the .ci/run on a fresh clone of commit a7912b4 (2026-12-21, 103 minutes on 8 cores, with up to four other simulations sharing the machine in its first 35 minutes). It gives wall minutes, from each run's deck to the end of its log, made by `python3 scripts/bench_times.py build/signoff/reuna_trim build/signoff/ota1` in that clone. The modulator decks (ten runs, 506 of the 651 minutes in all) set CI's time. sdm_track alone took 89 of its 110 allowed minutes, and the last two sdm_cal runs could only start once the first sdm_dc runs had freed their cores.
+The tables give wall minutes, from each run's deck to the end of its log, made by `python3 scripts/bench_times.py build/signoff/reuna_trim build/signoff/ota1` in the clone of each CI run. The modulator decks (ten runs) set CI's time. sdm_track starts once the set-up, the layout and its extraction are done, and the last two sdm_cal runs can only start once earlier runs have freed their cores.
+
+The .ci/run on a fresh clone of commit 485b1d4 (2026-12-21, 98 minutes on 8 cores with an empty HOME) had two runs outside CI beside it, the sine record and a trial deck. Both ran at the lowest priority, but for its first 10 minutes they still took a full core each, because they had been started in sessions of their own, and the kernel shares the CPU between sessions before it weighs priorities. sdm_track started 11 minutes into the run and took 85 minutes.
 
 | configuration | bench | runs | longest (min) | sum (min) |
 |---|---|---|---|---|
-| reuna_trim | sdm_track | 1 | 88.8 | 88.8 |
-| reuna_trim | sdm_dc | 3 | 47.6 | 141.8 |
-| reuna_trim | sdm_cal | 6 | 46.6 | 275.0 |
-| reuna_trim | ota1_ac | 3 | 18.9 | 55.8 |
-| reuna_trim | ota1_settle | 3 | 5.8 | 17.2 |
-| reuna_trim | trim_sweep | 3 | 5.7 | 16.8 |
-| ota1 | ota1_settle | 3 | 4.9 | 14.3 |
-| reuna_trim | ota1_gain | 3 | 4.1 | 11.1 |
-| reuna_trim | ota1_cm | 3 | 4.0 | 11.6 |
-| reuna_trim | ota2_ac | 3 | 1.4 | 3.9 |
-| reuna_trim | ota2_cm | 3 | 0.6 | 1.7 |
-| reuna_trim | comp_tb | 23 | 0.6 | 11.0 |
-| reuna_trim | clkgen_tb | 3 | 0.6 | 1.7 |
-| reuna_trim | bootsw_tb | 3 | 0.4 | 0.9 |
-| reuna_trim | bias_start | 6 | 0.1 | 0.4 |
+| reuna_trim | sdm_track | 1 | 85.3 | 85.3 |
+| reuna_trim | sdm_dc | 3 | 50.4 | 148.9 |
+| reuna_trim | sdm_cal | 6 | 48.5 | 271.6 |
+| reuna_trim | ota1_ac | 3 | 22.9 | 68.2 |
+| ota1 | ota1_settle | 3 | 11.1 | 32.3 |
+| reuna_trim | ota1_settle | 3 | 10.8 | 30.0 |
+| reuna_trim | ota1_gain | 3 | 8.0 | 22.6 |
+| reuna_trim | trim_sweep | 3 | 5.9 | 16.9 |
+| reuna_trim | ota1_cm | 3 | 3.8 | 10.4 |
+| reuna_trim | ota2_ac | 3 | 1.2 | 3.4 |
+| reuna_trim | clkgen_tb | 3 | 0.6 | 1.9 |
+| reuna_trim | comp_tb | 23 | 0.6 | 12.0 |
+| reuna_trim | ota2_cm | 3 | 0.5 | 1.4 |
+| reuna_trim | bootsw_tb | 3 | 0.4 | 1.1 |
+| reuna_trim | bias_start | 6 | 0.1 | 0.3 |
 | reuna_trim | ota1_noise | 3 | 0.0 | 0.1 |
 | reuna_trim | tg_tb | 3 | 0.0 | 0.0 |
 
-The .ci/run on a fresh clone of commit 62580cb (2026-12-21, 93 minutes on 8 cores with an empty HOME, no other simulation on the machine) gave the table below, made the same way. sdm_track started 9 minutes into the run, after the set-up, the layout and its extraction, and its 81 minutes set the end; the ota1 configuration ran beside the modulator's.
+The .ci/run on a fresh clone of commit 62580cb (2026-12-21, 93 minutes on 8 cores with an empty HOME, no other simulation on the machine) gave the table below. sdm_track started 9 minutes into the run, after the set-up, the layout and its extraction, and its 81 minutes set the end; the ota1 configuration ran beside the modulator's.
 
 | configuration | bench | runs | longest (min) | sum (min) |
 |---|---|---|---|---|
