@@ -15,7 +15,7 @@ Failures met while designing, each with its cause and fix. Figures come from sch
 - **A longer maximum step stopped a run at a clock edge.** With a 20 ns maximum step, sdm_dc at ss_cold stopped after 16 clocks with "timestep too small" exactly at the rising corner of the CLK source, trouble reported at vrefp. The CLK net between Rclk and the clock generator held no capacitance at all, because the transistor model puts each gate's charge behind its gate resistance. Fix: the decks put 0.5 pF of routing capacitance on CLK. The same run then went on past that edge, and the reworked clock generator ran 64 clocks at tt and at ss_cold with a 20 ns step. The decks still use the 1 ns maximum step, because of the next note. The later Newton trace (next note) showed that a clock edge can still stop a run with a 20 ns step and the capacitance in place: at the 104th edge ngspice tried a 2 ns step from the start of the CLK ramp and the phase chain overflowed Newton, so the capacitance does not remove that kind of stop. It stays as the net's routing capacitance.
 - **A looser truncation tolerance made long runs stop at the end of the non-overlap gap.** sdm_dc at tt on the work tree's circuit stopped with "timestep too small" after 67 clocks with trtol 25, after 71 with trtol 30 and after 86 with trtol 20 (that run with ota1's folded extraction), each time where the slow feedback (F1 or F2) falls and the next phase's gate switches, again with trouble reported at vrefp. trtol 30 went through 84 clocks with the bias cell of commit b6031db, and through 74 clocks with 1 ohm in series with each 1 nF bench capacitor, so the stop depends on the trajectory. Cause, found later with a Newton trace (scripts/newton_trace.c, doc/simulation_time.md): a step of about 0.4 ns held the whole chain from F1 through phase 2 and P2D to the comparator's strobe, Newton's iterates ran the comparator's latch nodes to tens of volts and the bit inverter's node in clkgen to kilovolts until the device currents overflowed, and every shorter try started from that overflowed iterate, because ngspice's OSDI devices evaluate at the last iterate. vrefp is only the first node in ngspice's order that failed its test. An earlier version of this note said the runs stopped at the same instants with Sparse instead of KLU: ngspice runs the decks with Sparse, and with KLU the stop came at the same instant. The decks keep trtol 7 and the 1 ns maximum step.
 - **Squaring the non-overlap delay did not cure the stops.** We made the second inverter of each delay (F1, F2) minimum length, so that the slow ramp reaches the phase gates as a sharp edge, with the first inverters at L = 3.2 um to keep the non-overlap (1.77, 1.85 and 1.63 ns). With trtol 30 and a 20 ns step sdm_dc still stopped, after 33.5 clocks at ff_hot and at the 104th clock edge at tt, and at the deck's settings it took 2510 Newton iterations a clock against 2340. Not kept.
-- **The fastest solver setting stopped whole decks.** KLU with reltol 1e-3, trtol 3 and a 20 ns maximum step gave 0.60 of b6031db's CPU with the same 40 bits, but sdm_dc at ff_hot stopped after 110 clocks, 25 ps into a rising CLK ramp, as the trtol 30 runs had at the 104th edge, and sdm_track at tt after 525 of its 536 clocks. In the first-integrator offset deck the same tolerances with KLU and `uic` stopped 2 of 40 samples at tt, each just after the bootstrapped CAL switches turn off, and KLU with `uic` at the deck's own tolerances stopped one of the two samples tried again. Fix: none. The decks keep their settings, under which no CI run has stopped (doc/simulation_time.md, doc/mismatch.md).
+- **The fastest solver setting stopped whole decks.** KLU with reltol 1e-3, trtol 3 and a 20 ns maximum step gave 0.60 of b6031db's CPU with the same 40 bits, but sdm_dc at ff_hot stopped after 110 clocks, 25 ps into a rising CLK ramp, as the trtol 30 runs had at the 104th edge, and sdm_track at tt after 525 of its 536 clocks. In the first-integrator offset deck the same tolerances with KLU and `uic` stopped 2 of 40 samples at tt, each while SCAL falls and the bootstrapped CAL switches turn off, and KLU with `uic` at the deck's own tolerances stopped one of the two samples tried again. Fix: none. The decks keep their settings, under which no CI run has stopped (doc/simulation_time.md, doc/mismatch.md).
 
 ## ota1
 

@@ -47,7 +47,7 @@ That fixed cost was mostly the operating point, and a second shorter deck was me
 | ff_hot | 1 | 35.1 | 21.6 | 0.62 | -0.21472 | -0.21339 |
 | ff_hot | 2 | 34.3 | 22.4 | 0.65 | 0.22470 | 0.22513 |
 
-CPU is user and system time from `/usr/bin/time`, library load included, and the offsets moved by 2.6 uV at most. But over 40 samples (`signoff sim signoff/long/offset.toml ota1_offset --samples 40 -j 4` with the trial deck in place) two of the 40 runs at tt stopped with "timestep too small" (samples 14 and 26, at 2.275 and 1.884 us, each a fraction of a nanosecond after SCAL has fallen, where the bootstrapped CAL switches turn off), and all 40 at ss_cold ran. We then ran samples 14 and 26 at tt with one change at a time:
+CPU is user and system time from `/usr/bin/time`, library load included, and the offsets moved by 2.6 uV at most. But over 40 samples (`signoff sim signoff/long/offset.toml ota1_offset --samples 40 -j 4` with the trial deck in place) two of the 40 runs at tt stopped with "timestep too small" (samples 14 and 26, at 2.275 and 1.884 us, each 0.4 to 0.5 ns into the 1 ns fall of SCAL, where the bootstrapped CAL switches turn off), and all 40 at ss_cold ran. We then ran samples 14 and 26 at tt with one change at a time:
 
 | settings | sample 14 | sample 26 |
 |---|---|---|
@@ -58,4 +58,4 @@ CPU is user and system time from `/usr/bin/time`, library load included, and the
 | KLU, reltol 1e-4, trtol 7, operating point | ran, 0.53027 mV | ran, -0.13112 mV |
 | KLU, reltol 1e-4, trtol 15, uic | ran, 0.53072 mV | ran, -0.13082 mV |
 
-So a stop follows no one setting: it depends on where the time points fall, as the modulator's stops do (Simulation time of the transistor modulator, "Cause of the stops"), and one setting at the deck's own tolerances (KLU with uic) stopped too. The deck keeps its settings, under which the 120 samples of the results above all ran. A sample at ss_cold stays at about 39 s of CPU, over the 30 s that the plan allows, and signoff/pending keeps offset_deck_time.
+So a stop follows no one setting: it depends on where the time points fall, as the modulator's stops do (Simulation time of the transistor modulator, "Cause of the stops"), and one setting at the deck's own tolerances (KLU with uic) stopped too, again 0.4 ns into a fall of SCAL. The deck keeps its settings, under which the 120 samples of the results above all ran. A sample at ss_cold stays at about 39 s of CPU, over the 30 s that the plan allows, and signoff/pending keeps offset_deck_time.

@@ -150,7 +150,7 @@ The squared delay is a variant of clkgen that we tried as a cure: the delay's se
 What follows:
 
 - The rate of stops grows with the truncation tolerance and the maximum step. At the deck's settings no stop has been seen in the CI runs (ten modulator runs of 280 to 536 clocks each). At trtol 30 and 20 ns the runs above stopped after 30 to 104 clocks, and the runs that did not stop prove little, because a stop depends on where the time points fall.
-- reltol 1e-3 with trtol 3 and a 20 ns step (D7, D11, D16, and with KLU D18) gives the same bits and y1 within 0.016 mV at 0.57 of b6031db's iterations and 0.60 of its CPU, and did not stop in 64 to 174 clocks, but its steps are as long as those of trtol 30, and D9 with a 1 ns step stopped. On the whole decks it stopped sdm_dc at ff_hot after 110 clocks (D19), at the start of a CLK ramp as D5 and D13 did, and sdm_track at tt after 525 of its 536 clocks (D20). So it is not kept.
+- reltol 1e-3 with trtol 3 and a 20 ns step (D7, D11, D16, and with KLU D18) gives the same bits and y1 within 0.016 mV at 0.57 of b6031db's iterations and 0.60 of its CPU, and did not stop in 64 to 174 clocks, but its steps are as long as those of trtol 30, and D9 with a 1 ns step stopped. On the whole decks it stopped sdm_dc at ff_hot after 110 clocks (D19), at the start of a CLK ramp as D5 and D13 did, and sdm_track at tt after 525 of its 536 clocks (D20). Neither stop was traced. So it is not kept.
 - A cure would let no step hold the phase chain and the comparator's regeneration, or restart a rejected step from the accepted solution. The first asks for short steps wherever the chain may start, which is what today's tolerance gives; the second is ngspice's behaviour with OSDI devices and not the project's to change. The circuit's levers that remain are fewer devices (every iteration evaluates all of the about 290 PSP devices) and fewer sequential edges, and neither halves the CPU on its own: the edge changes of run 5 gave 4 %.
 
 ## Time of every bench in CI
