@@ -89,7 +89,7 @@ At ss_cold, b6031db took 538 accepted and 165 rejected points and 2320 iteration
 - The new clock generator and the strobe from P2DB (run 5), 4 % fewer iterations.
 - 0.5 pF of routing capacitance on the CLK net in the decks. Without it the net between Rclk and the clock generator holds no charge, because the model puts each gate's charge behind its gate resistance, and sdm_dc at ss_cold with a 20 ns maximum step stopped with "timestep too small" exactly at the rising corner of the CLK source after 16 clocks. With it the same run went on past that edge, and runs 11 and 12 went through 64 clocks. It does not remove every stop at a clock edge: D5 and D13 below stopped at the 104th edge with it in place.
 
-KLU (run 16) gives 0.94 of the CPU with the same bits and y1 within 1 uV, and it was not taken into the decks either. A stop depends on where the time points fall, and a change of solver moves every deck onto a new trajectory, while the decks as they stand have run without a stop in every CI run so far and give the same time points on every run. It is worth taking together with the next change to the circuit, which moves the trajectories anyway.
+KLU (run 16) gives 0.94 of the CPU with the same bits and y1 within 1 uV, and it was not taken into the decks either. A stop depends on where the time points fall, and a change of solver moves every deck onto a new trajectory, while the decks as they stand have run without a stop in every CI run so far and give the same time points on every run. It is worth taking together with the next change to the circuit, which moves the trajectories anyway. The whole sdm_track deck with KLU at tt ran its 536 clocks and counted the same ones as the CI run (D21).
 
 The solver settings and the 1 ns maximum step stay as they were, so the half of the CPU that the budget asks for is not reached. A looser truncation tolerance made long runs stop with "timestep too small" at the end of the non-overlap gap, where the slow feedback (F1 or F2) falls and the next phase's gate switches. Every stop named vrefp as the node in trouble:
 
@@ -142,8 +142,9 @@ Two more stops were traced on a variant of clkgen (below) and show the same mech
 | D18 | 2bfa719 | KLU, reltol 1e-3, trtol 3, 20 ns (run 19) | tt | 64 | no | 1335 | same over 40 clocks against run 15 | 0.011 |
 | D19 | 2bfa719 | as D18, the whole sdm_dc deck | ff_hot | 110 | yes, 25 ps into a rising CLK ramp | | | |
 | D20 | 2bfa719 | as D18, the whole sdm_track deck | tt | 525 | yes, in the phase after a falling CLK edge | | | |
+| D21 | 2bfa719 | KLU alone (run 16), the whole sdm_track deck | tt | 536 | no | | the same ones in both windows (169 and 88) as the CI run of 485b1d4 | |
 
-Iterations a clock are taken over the clocks after the deck's lead-in; b6031db took 2354 in the same way (run 1 above). The bits compare the first 99 counted clocks with D0 (D16 and D17 with D12), and y1 is the largest difference at the end of phase 2 over the first 40 of them. D18 to D20 ran on 2026-12-21 with the decks of the work tree changed and not committed, D19 and D20 through `signoff sim signoff/reuna_trim.toml BENCH --corner CORNER`.
+Iterations a clock are taken over the clocks after the deck's lead-in; b6031db took 2354 in the same way (run 1 above). The bits compare the first 99 counted clocks with D0 (D16 and D17 with D12), and y1 is the largest difference at the end of phase 2 over the first 40 of them. D18 to D21 ran on 2026-12-21 with the decks of the work tree changed and not committed, D19 to D21 through `signoff sim signoff/reuna_trim.toml BENCH --corner CORNER`.
 
 The squared delay is a variant of clkgen that we tried as a cure: the delay's second inverters (F1, F2) at minimum length, so that the slow ramp reaches the phase gates as a sharp edge, and the first ones at L = 3.2 um to keep the non-overlap (1.77, 1.85 and 1.63 ns at tt, ss_cold and ff_hot from clkgen_tb). It did not stop the stops (D13, D15) and took 7 % more iterations at the deck's settings (D12), so it was not kept.
 
