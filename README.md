@@ -25,7 +25,7 @@ The loop is a Boser-Wooley loop with two delaying integrators, input and DAC wei
 
 ## Results
 
-The figures come from the CI sign-off run of 2026-12-21 (.ci/run in a fresh clone of commit 485b1d4 with an empty HOME, 98 minutes on 8 cores, with two runs outside CI sharing the machine at the lowest priority). ota1 is drawn, so every bench and the modulator simulate its extracted layout (Magic, capacitance only, fingers folded back into one instance each). The other blocks are schematics with their estimated wire loads, every block biased from the bias cell. The real-number model does not exist yet, so no figure comes from it. Rows marked pending are on signoff/pending.
+The figures come from the CI sign-off run of 2026-12-21 (.ci/run in a fresh clone of commit 485b1d4 with an empty HOME, 98 minutes on 8 cores, with two runs outside CI sharing the machine, at the lowest priority after its first 10 minutes). ota1 is drawn, so every bench and the modulator simulate its extracted layout (Magic, capacitance only, fingers folded back into one instance each). The other blocks are schematics with their estimated wire loads, every block biased from the bias cell. The real-number model does not exist yet, so no figure comes from it. Rows marked pending are on signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|

@@ -158,7 +158,7 @@ What follows:
 
 The tables give wall minutes, from each run's deck to the end of its log, made by `python3 scripts/bench_times.py build/signoff/reuna_trim build/signoff/ota1` in the clone of each CI run. The modulator decks (ten runs) set CI's time. sdm_track starts once the set-up, the layout and its extraction are done, and the last two sdm_cal runs can only start once earlier runs have freed their cores.
 
-The .ci/run on a fresh clone of commit 485b1d4 (2026-12-21, 98 minutes on 8 cores with an empty HOME) had two runs outside CI beside it, the sine record and a trial deck. Both ran at the lowest priority, but for its first 10 minutes they still took a full core each, because they had been started in sessions of their own, and the kernel shares the CPU between sessions before it weighs priorities. sdm_track started 11 minutes into the run and took 85 minutes.
+The .ci/run on a fresh clone of commit 485b1d4 (2026-12-21, 98 minutes on 8 cores with an empty HOME) had two runs outside CI beside it, the sine record and run D20 below. Both ran at the lowest priority, but for its first 10 minutes they still took a full core each, because they had been started in sessions of their own, and the kernel shares the CPU between sessions before it weighs priorities. sdm_track started 11 minutes into the run and took 85 minutes.
 
 | configuration | bench | runs | longest (min) | sum (min) |
 |---|---|---|---|---|
