@@ -59,7 +59,7 @@ Figures from runs outside CI, each recorded in doc/ with the command that made i
 
 | what | result | record |
 |---|---|---|
-| transistor sine record, 4096 clocks at tt (`make sine`) | not run yet: 8 to 10 hours of CPU at today's speed | doc/sine_record.md |
+| transistor sine record, 4096 clocks at tt (`make sine`) | not finished: a run at commit 485b1d4 passed 1024 of the 4096 recorded clocks without a stop and was cut off by the end of the working session; the whole record needs about 9 hours of CPU | doc/sine_record.md |
 | each block's shortest bench at the crossings (`make crossings`) | every row met | doc/crossings.md |
 | first-integrator offset before trim, 40 mismatch samples a corner (`make offset`) | largest 1.46 mV, sigma 0.36 to 0.43 mV, against a trim range of 23 mV or more | doc/mismatch.md |
 | sdm_dc at tt against commit b6031db, side by side (`make speed`) | 1.08 of its CPU a clock with the extracted ota1, 1.00 of its Newton iterations; 0.60 with the fastest solver setting, which stops whole decks | doc/simulation_time.md |
