@@ -21,7 +21,8 @@ Vt0 t0_s 0 0
 .tran 1n {tclk+(first+counted)*period}
 .control
 * A checkpoint every 256 recorded clocks writes the bits so far and prints how far the run got,
-* so that a run cut short still leaves its record.
+* so that a run cut short still leaves its record. The control block cannot read .param values,
+* so the checkpoint times repeat tclk, first and period as numbers.
 let k = 1
 while k < 16
   let tk = 1.5e-6 + (64 + 256*k)*195.3125e-9
