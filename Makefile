@@ -6,7 +6,7 @@ LVS := $(CELLS:%=build/lvs/%.spice)
 # ota1 is simulated from its extracted layout (make extracted), so it has no wire-load netlist
 SIM := $(filter-out build/sim/ota1.spice,$(CELLS:%=build/sim/%.spice))
 
-.PHONY: all netlists setup test check convert sine crossings offset clean
+.PHONY: all netlists setup test check convert sine crossings offset drift clean
 all: netlists
 
 netlists: $(LVS) $(SIM)
@@ -43,9 +43,9 @@ check: setup
 	wait $$ota1 || status=1; \
 	cat build/check/ota1.log; exit $$status
 
-# The transistor modulator converting +0.25 V at typical
+# The transistor modulator converting +0.25 V at one corner (CORNER=tt unless given)
 convert: setup netlists extracted
-	signoff sim signoff/reuna_trim.toml sdm_dc --corner tt
+	signoff sim signoff/long/convert.toml sdm_dc --corner $(or $(CORNER),tt)
 
 # LONG RUNS, outside CI, results recorded in doc/
 # The transistor sine record at tt, hours of CPU
@@ -61,6 +61,10 @@ offset: setup netlists extracted
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/long/offset.toml ota1_offset --corner $$corner --samples 40 -j 2 --out build/offset/$$corner || exit 1; \
 	done
+
+# Residual offset at -40 C and 85 C of parts calibrated at 27 C, on the model
+drift: setup netlists extracted
+	signoff sim signoff/long/drift.toml model_drift --corner tt --samples 4 -j 2 --out build/drift
 
 clean:
 	rm -rf build

@@ -34,7 +34,7 @@ Cdpb dpb 0 30f
 Cdnb dnb 0 30f
 
 .save v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1d) v(p2d) v(p1db) v(p2db) v(sin) v(scal) v(dp) v(dn) v(dpb) v(dnb)
-.save v(half) v(per) v(start) i(Vddd)
+.save v(half) v(per) v(start) v(cal) i(Vddd)
 .tran 0.5n 4.25u
 
 .control
@@ -141,6 +141,62 @@ let p1_p2_gap_ns = dp1p2 * 1e9
 let p2_p1_gap_ns = dp2p1 * 1e9
 let supply_ua = -ivddd * 1e6
 print nonoverlap_ns clk_p1_rise_ns clk_p1_fall_ns p1_p1d_fall_ns p2_p2d_fall_ns p1_p2_gap_ns p2_p1_gap_ns supply_ua
+
+* CAL GATING, ONE WINDOW A CLOCK
+* clkgen latches CAL while P2 is high, so clock k follows the level that CAL had in phase 2 of
+* clock k-1. The window of clock k runs from the middle of that phase 2 for one period. A pulse
+* must rise above and fall below half the supply inside the window, so a SIN or SCAL that is
+* stuck at either level gives no pulse where one is due. Clock 0 is skipped, because the latch
+* holds its power-up state until the first phase 2.
+let cal_high_clocks = 0
+let cal_low_clocks = 0
+let sin_high = 0
+let sin_low = 0
+let scal_high = 0
+let scal_low = 0
+let k = 1
+while k < 14
+  let wa = t0 + (k - 0.25) * tp
+  let wb = wa + tp
+  let calk = -10
+  let sinmax = -10
+  let sinmin = 10
+  let scalmax = -10
+  let scalmin = 10
+  meas tran calk find v(cal) at=$&wa
+  meas tran sinmax max v(sin) from=$&wa to=$&wb
+  meas tran sinmin min v(sin) from=$&wa to=$&wb
+  meas tran scalmax max v(scal) from=$&wa to=$&wb
+  meas tran scalmin min v(scal) from=$&wa to=$&wb
+  if (calk lt -5) | (sinmax lt -5) | (sinmin gt 5) | (scalmax lt -5) | (scalmin gt 5)
+    echo "error: a CAL gating measure failed in clock $&k"
+    quit 1
+  end
+  let sin_pulse = (sinmax gt h) & (sinmin lt h)
+  let scal_pulse = (scalmax gt h) & (scalmin lt h)
+  if calk gt h
+    let cal_high_clocks = cal_high_clocks + 1
+    let sin_high = sin_high + (sinmax gt h)
+    let scal_high = scal_high + scal_pulse
+  else
+    let cal_low_clocks = cal_low_clocks + 1
+    let sin_low = sin_low + sin_pulse
+    let scal_low = scal_low + (scalmax gt h)
+  end
+  let k = k + 1
+end
+
+* A missing pulse, or a CAL pattern other than the source's six high and seven low clocks,
+* counts against the same figures, so a gate that never toggles cannot pass.
+let pattern_error = abs(cal_high_clocks - 6) + abs(cal_low_clocks - 7)
+let sin_pulses_cal_high = sin_high + (cal_low_clocks - sin_low) + pattern_error
+let scal_pulses_cal_low = scal_low + (cal_high_clocks - scal_high) + pattern_error
+echo "cal_high_clocks = $&cal_high_clocks"
+echo "cal_low_clocks = $&cal_low_clocks"
+echo "sin_pulses_cal_low = $&sin_low"
+echo "scal_pulses_cal_high = $&scal_high"
+echo "sin_pulses_cal_high = $&sin_pulses_cal_high"
+echo "scal_pulses_cal_low = $&scal_pulses_cal_low"
 quit
 .endc
 .end

@@ -12,6 +12,22 @@ Vbias vbsrc 0 0.1
 Rbias vbsrc vb 10
 Cbias vb 0 1n
 
+* POWER-UP PRECHARGE
+* The virtual grounds settle through 100 kohm and about 13 pF, 1.4 us at a time, and took
+* about 8 us to come within 1 mV at ss_cold. Ideal bench switches hold them at 0.35 V until the tones
+* start, and are open (1e15 ohm) through the measurement.
+Vpre pre 0 0.35
+Vhold hold 0 PWL(0 1 1.75u 1 {1.75u+1n} 0)
+.model precharge sw vt=0.5 vh=0.1 ron=1 roff=1e15
+Spre1p fb1p pre hold 0 precharge
+Spre1n fb1n pre hold 0 precharge
+Spre2p fb2p pre hold 0 precharge
+Spre2n fb2n pre hold 0 precharge
+Spre3p fb3p pre hold 0 precharge
+Spre3n fb3n pre hold 0 precharge
+Spre4p fb4p pre hold 0 precharge
+Spre4n fb4n pre hold 0 precharge
+
 * TRIM CODE 32 ON EVERY COPY
 Rhi vddd hi 1k
 Rlo lo 0 1k
@@ -49,26 +65,26 @@ Rdb1p vb fb1p 200k
 Rdb1n vb fb1n 200k
 Vx1p g1p x1p 0
 Vx1n g1n x1n 0
-Vi1p0 fb1p i1p1 SIN(0 {vamp} {31*f0} 8u)
-Vi1p1 i1p1 i1p2 SIN(0 {vamp} {63*f0} 8u)
-Vi1p2 i1p2 i1p3 SIN(0 {vamp} {95*f0} 8u)
-Vi1p3 i1p3 i1p4 SIN(0 {vamp} {127*f0} 8u)
-Vi1p4 i1p4 i1p5 SIN(0 {vamp} {159*f0} 8u)
-Vi1p5 i1p5 i1p6 SIN(0 {vamp} {223*f0} 8u)
-Vi1p6 i1p6 i1p7 SIN(0 {vamp} {319*f0} 8u)
-Vi1p7 i1p7 i1p8 SIN(0 {vamp} {479*f0} 8u)
-Vi1p8 i1p8 i1p9 SIN(0 {vamp} {639*f0} 8u)
-Vi1p9 i1p9 g1p SIN(0 {vamp} {959*f0} 8u)
-Vi1n0 fb1n i1n1 SIN(0 {-vamp} {31*f0} 8u)
-Vi1n1 i1n1 i1n2 SIN(0 {-vamp} {63*f0} 8u)
-Vi1n2 i1n2 i1n3 SIN(0 {-vamp} {95*f0} 8u)
-Vi1n3 i1n3 i1n4 SIN(0 {-vamp} {127*f0} 8u)
-Vi1n4 i1n4 i1n5 SIN(0 {-vamp} {159*f0} 8u)
-Vi1n5 i1n5 i1n6 SIN(0 {-vamp} {223*f0} 8u)
-Vi1n6 i1n6 i1n7 SIN(0 {-vamp} {319*f0} 8u)
-Vi1n7 i1n7 i1n8 SIN(0 {-vamp} {479*f0} 8u)
-Vi1n8 i1n8 i1n9 SIN(0 {-vamp} {639*f0} 8u)
-Vi1n9 i1n9 g1n SIN(0 {-vamp} {959*f0} 8u)
+Vi1p0 fb1p i1p1 SIN(0 {vamp} {31*f0} 1.75u)
+Vi1p1 i1p1 i1p2 SIN(0 {vamp} {63*f0} 1.75u)
+Vi1p2 i1p2 i1p3 SIN(0 {vamp} {95*f0} 1.75u)
+Vi1p3 i1p3 i1p4 SIN(0 {vamp} {127*f0} 1.75u)
+Vi1p4 i1p4 i1p5 SIN(0 {vamp} {159*f0} 1.75u)
+Vi1p5 i1p5 i1p6 SIN(0 {vamp} {223*f0} 1.75u)
+Vi1p6 i1p6 i1p7 SIN(0 {vamp} {319*f0} 1.75u)
+Vi1p7 i1p7 i1p8 SIN(0 {vamp} {479*f0} 1.75u)
+Vi1p8 i1p8 i1p9 SIN(0 {vamp} {639*f0} 1.75u)
+Vi1p9 i1p9 g1p SIN(0 {vamp} {959*f0} 1.75u)
+Vi1n0 fb1n i1n1 SIN(0 {-vamp} {31*f0} 1.75u)
+Vi1n1 i1n1 i1n2 SIN(0 {-vamp} {63*f0} 1.75u)
+Vi1n2 i1n2 i1n3 SIN(0 {-vamp} {95*f0} 1.75u)
+Vi1n3 i1n3 i1n4 SIN(0 {-vamp} {127*f0} 1.75u)
+Vi1n4 i1n4 i1n5 SIN(0 {-vamp} {159*f0} 1.75u)
+Vi1n5 i1n5 i1n6 SIN(0 {-vamp} {223*f0} 1.75u)
+Vi1n6 i1n6 i1n7 SIN(0 {-vamp} {319*f0} 1.75u)
+Vi1n7 i1n7 i1n8 SIN(0 {-vamp} {479*f0} 1.75u)
+Vi1n8 i1n8 i1n9 SIN(0 {-vamp} {639*f0} 1.75u)
+Vi1n9 i1n9 g1n SIN(0 {-vamp} {959*f0} 1.75u)
 
 * PHASE 1 NETWORK, VOLTAGE INJECTION
 xbias2 ib2 iota2_2 icomp2 itrim2 vdda 0 bias
@@ -88,26 +104,26 @@ Rdb2p vb fb2p 200k
 Rdb2n vb fb2n 200k
 Vx2p g2p x2p 0
 Vx2n g2n x2n 0
-Vi2p0 fb2p i2p1 SIN(0 {vamp} {31*f0} 8u)
-Vi2p1 i2p1 i2p2 SIN(0 {vamp} {63*f0} 8u)
-Vi2p2 i2p2 i2p3 SIN(0 {vamp} {95*f0} 8u)
-Vi2p3 i2p3 i2p4 SIN(0 {vamp} {127*f0} 8u)
-Vi2p4 i2p4 i2p5 SIN(0 {vamp} {159*f0} 8u)
-Vi2p5 i2p5 i2p6 SIN(0 {vamp} {223*f0} 8u)
-Vi2p6 i2p6 i2p7 SIN(0 {vamp} {319*f0} 8u)
-Vi2p7 i2p7 i2p8 SIN(0 {vamp} {479*f0} 8u)
-Vi2p8 i2p8 i2p9 SIN(0 {vamp} {639*f0} 8u)
-Vi2p9 i2p9 g2p SIN(0 {vamp} {959*f0} 8u)
-Vi2n0 fb2n i2n1 SIN(0 {-vamp} {31*f0} 8u)
-Vi2n1 i2n1 i2n2 SIN(0 {-vamp} {63*f0} 8u)
-Vi2n2 i2n2 i2n3 SIN(0 {-vamp} {95*f0} 8u)
-Vi2n3 i2n3 i2n4 SIN(0 {-vamp} {127*f0} 8u)
-Vi2n4 i2n4 i2n5 SIN(0 {-vamp} {159*f0} 8u)
-Vi2n5 i2n5 i2n6 SIN(0 {-vamp} {223*f0} 8u)
-Vi2n6 i2n6 i2n7 SIN(0 {-vamp} {319*f0} 8u)
-Vi2n7 i2n7 i2n8 SIN(0 {-vamp} {479*f0} 8u)
-Vi2n8 i2n8 i2n9 SIN(0 {-vamp} {639*f0} 8u)
-Vi2n9 i2n9 g2n SIN(0 {-vamp} {959*f0} 8u)
+Vi2p0 fb2p i2p1 SIN(0 {vamp} {31*f0} 1.75u)
+Vi2p1 i2p1 i2p2 SIN(0 {vamp} {63*f0} 1.75u)
+Vi2p2 i2p2 i2p3 SIN(0 {vamp} {95*f0} 1.75u)
+Vi2p3 i2p3 i2p4 SIN(0 {vamp} {127*f0} 1.75u)
+Vi2p4 i2p4 i2p5 SIN(0 {vamp} {159*f0} 1.75u)
+Vi2p5 i2p5 i2p6 SIN(0 {vamp} {223*f0} 1.75u)
+Vi2p6 i2p6 i2p7 SIN(0 {vamp} {319*f0} 1.75u)
+Vi2p7 i2p7 i2p8 SIN(0 {vamp} {479*f0} 1.75u)
+Vi2p8 i2p8 i2p9 SIN(0 {vamp} {639*f0} 1.75u)
+Vi2p9 i2p9 g2p SIN(0 {vamp} {959*f0} 1.75u)
+Vi2n0 fb2n i2n1 SIN(0 {-vamp} {31*f0} 1.75u)
+Vi2n1 i2n1 i2n2 SIN(0 {-vamp} {63*f0} 1.75u)
+Vi2n2 i2n2 i2n3 SIN(0 {-vamp} {95*f0} 1.75u)
+Vi2n3 i2n3 i2n4 SIN(0 {-vamp} {127*f0} 1.75u)
+Vi2n4 i2n4 i2n5 SIN(0 {-vamp} {159*f0} 1.75u)
+Vi2n5 i2n5 i2n6 SIN(0 {-vamp} {223*f0} 1.75u)
+Vi2n6 i2n6 i2n7 SIN(0 {-vamp} {319*f0} 1.75u)
+Vi2n7 i2n7 i2n8 SIN(0 {-vamp} {479*f0} 1.75u)
+Vi2n8 i2n8 i2n9 SIN(0 {-vamp} {639*f0} 1.75u)
+Vi2n9 i2n9 g2n SIN(0 {-vamp} {959*f0} 1.75u)
 
 * PHASE 2 NETWORK, CURRENT INJECTION
 xbias3 ib3 iota2_3 icomp3 itrim3 vdda 0 bias
@@ -129,26 +145,26 @@ Vx3p g3p x3p 0
 Vx3n g3n x3n 0
 Vs3p fb3p g3p 0
 Vs3n fb3n g3n 0
-Ii3p0 0 g3p SIN(0 {iamp} {31*f0} 8u)
-Ii3p1 0 g3p SIN(0 {iamp} {63*f0} 8u)
-Ii3p2 0 g3p SIN(0 {iamp} {95*f0} 8u)
-Ii3p3 0 g3p SIN(0 {iamp} {127*f0} 8u)
-Ii3p4 0 g3p SIN(0 {iamp} {159*f0} 8u)
-Ii3p5 0 g3p SIN(0 {iamp} {223*f0} 8u)
-Ii3p6 0 g3p SIN(0 {iamp} {319*f0} 8u)
-Ii3p7 0 g3p SIN(0 {iamp} {479*f0} 8u)
-Ii3p8 0 g3p SIN(0 {iamp} {639*f0} 8u)
-Ii3p9 0 g3p SIN(0 {iamp} {959*f0} 8u)
-Ii3n0 0 g3n SIN(0 {-iamp} {31*f0} 8u)
-Ii3n1 0 g3n SIN(0 {-iamp} {63*f0} 8u)
-Ii3n2 0 g3n SIN(0 {-iamp} {95*f0} 8u)
-Ii3n3 0 g3n SIN(0 {-iamp} {127*f0} 8u)
-Ii3n4 0 g3n SIN(0 {-iamp} {159*f0} 8u)
-Ii3n5 0 g3n SIN(0 {-iamp} {223*f0} 8u)
-Ii3n6 0 g3n SIN(0 {-iamp} {319*f0} 8u)
-Ii3n7 0 g3n SIN(0 {-iamp} {479*f0} 8u)
-Ii3n8 0 g3n SIN(0 {-iamp} {639*f0} 8u)
-Ii3n9 0 g3n SIN(0 {-iamp} {959*f0} 8u)
+Ii3p0 0 g3p SIN(0 {iamp} {31*f0} 1.75u)
+Ii3p1 0 g3p SIN(0 {iamp} {63*f0} 1.75u)
+Ii3p2 0 g3p SIN(0 {iamp} {95*f0} 1.75u)
+Ii3p3 0 g3p SIN(0 {iamp} {127*f0} 1.75u)
+Ii3p4 0 g3p SIN(0 {iamp} {159*f0} 1.75u)
+Ii3p5 0 g3p SIN(0 {iamp} {223*f0} 1.75u)
+Ii3p6 0 g3p SIN(0 {iamp} {319*f0} 1.75u)
+Ii3p7 0 g3p SIN(0 {iamp} {479*f0} 1.75u)
+Ii3p8 0 g3p SIN(0 {iamp} {639*f0} 1.75u)
+Ii3p9 0 g3p SIN(0 {iamp} {959*f0} 1.75u)
+Ii3n0 0 g3n SIN(0 {-iamp} {31*f0} 1.75u)
+Ii3n1 0 g3n SIN(0 {-iamp} {63*f0} 1.75u)
+Ii3n2 0 g3n SIN(0 {-iamp} {95*f0} 1.75u)
+Ii3n3 0 g3n SIN(0 {-iamp} {127*f0} 1.75u)
+Ii3n4 0 g3n SIN(0 {-iamp} {159*f0} 1.75u)
+Ii3n5 0 g3n SIN(0 {-iamp} {223*f0} 1.75u)
+Ii3n6 0 g3n SIN(0 {-iamp} {319*f0} 1.75u)
+Ii3n7 0 g3n SIN(0 {-iamp} {479*f0} 1.75u)
+Ii3n8 0 g3n SIN(0 {-iamp} {639*f0} 1.75u)
+Ii3n9 0 g3n SIN(0 {-iamp} {959*f0} 1.75u)
 
 * PHASE 1 NETWORK, CURRENT INJECTION
 xbias4 ib4 iota2_4 icomp4 itrim4 vdda 0 bias
@@ -170,34 +186,37 @@ Vx4p g4p x4p 0
 Vx4n g4n x4n 0
 Vs4p fb4p g4p 0
 Vs4n fb4n g4n 0
-Ii4p0 0 g4p SIN(0 {iamp} {31*f0} 8u)
-Ii4p1 0 g4p SIN(0 {iamp} {63*f0} 8u)
-Ii4p2 0 g4p SIN(0 {iamp} {95*f0} 8u)
-Ii4p3 0 g4p SIN(0 {iamp} {127*f0} 8u)
-Ii4p4 0 g4p SIN(0 {iamp} {159*f0} 8u)
-Ii4p5 0 g4p SIN(0 {iamp} {223*f0} 8u)
-Ii4p6 0 g4p SIN(0 {iamp} {319*f0} 8u)
-Ii4p7 0 g4p SIN(0 {iamp} {479*f0} 8u)
-Ii4p8 0 g4p SIN(0 {iamp} {639*f0} 8u)
-Ii4p9 0 g4p SIN(0 {iamp} {959*f0} 8u)
-Ii4n0 0 g4n SIN(0 {-iamp} {31*f0} 8u)
-Ii4n1 0 g4n SIN(0 {-iamp} {63*f0} 8u)
-Ii4n2 0 g4n SIN(0 {-iamp} {95*f0} 8u)
-Ii4n3 0 g4n SIN(0 {-iamp} {127*f0} 8u)
-Ii4n4 0 g4n SIN(0 {-iamp} {159*f0} 8u)
-Ii4n5 0 g4n SIN(0 {-iamp} {223*f0} 8u)
-Ii4n6 0 g4n SIN(0 {-iamp} {319*f0} 8u)
-Ii4n7 0 g4n SIN(0 {-iamp} {479*f0} 8u)
-Ii4n8 0 g4n SIN(0 {-iamp} {639*f0} 8u)
-Ii4n9 0 g4n SIN(0 {-iamp} {959*f0} 8u)
+Ii4p0 0 g4p SIN(0 {iamp} {31*f0} 1.75u)
+Ii4p1 0 g4p SIN(0 {iamp} {63*f0} 1.75u)
+Ii4p2 0 g4p SIN(0 {iamp} {95*f0} 1.75u)
+Ii4p3 0 g4p SIN(0 {iamp} {127*f0} 1.75u)
+Ii4p4 0 g4p SIN(0 {iamp} {159*f0} 1.75u)
+Ii4p5 0 g4p SIN(0 {iamp} {223*f0} 1.75u)
+Ii4p6 0 g4p SIN(0 {iamp} {319*f0} 1.75u)
+Ii4p7 0 g4p SIN(0 {iamp} {479*f0} 1.75u)
+Ii4p8 0 g4p SIN(0 {iamp} {639*f0} 1.75u)
+Ii4p9 0 g4p SIN(0 {iamp} {959*f0} 1.75u)
+Ii4n0 0 g4n SIN(0 {-iamp} {31*f0} 1.75u)
+Ii4n1 0 g4n SIN(0 {-iamp} {63*f0} 1.75u)
+Ii4n2 0 g4n SIN(0 {-iamp} {95*f0} 1.75u)
+Ii4n3 0 g4n SIN(0 {-iamp} {127*f0} 1.75u)
+Ii4n4 0 g4n SIN(0 {-iamp} {159*f0} 1.75u)
+Ii4n5 0 g4n SIN(0 {-iamp} {223*f0} 1.75u)
+Ii4n6 0 g4n SIN(0 {-iamp} {319*f0} 1.75u)
+Ii4n7 0 g4n SIN(0 {-iamp} {479*f0} 1.75u)
+Ii4n8 0 g4n SIN(0 {-iamp} {639*f0} 1.75u)
+Ii4n9 0 g4n SIN(0 {-iamp} {959*f0} 1.75u)
 
 .save v(fb1p) v(fb1n) v(g1p) v(g1n) v(fb2p) v(fb2n) v(g2p) v(g2n)
 .save i(vs3p) i(vs3n) i(vx3p) i(vx3n) i(vs4p) i(vs4n) i(vx4p) i(vx4n)
 * The window is 16 clocks, an exact period of every tone and of the clock.
+* The clocked circuit folds the tones onto each other, so the figures depend on where the tones
+* start within the 16-clock period. They start at 1.75 us, which is 8 us less two such periods,
+* as in the earlier deck with its 10 us lead-in. A start at 2 us moved the phase margin by 0.5 degree.
 * The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
 * fallback for the operating point. That is harmless, because the circuit then powers up
 * through the supply ramp before anything is measured.
-.tran 0.1n {10u+16*tclk} 10u 0.25n
+.tran 0.1n {3.5u+16*tclk} 3.5u 0.25n
 
 .control
 run

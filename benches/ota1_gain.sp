@@ -30,8 +30,8 @@ Rp2b p2bs p2b 50
 
 * SLOW RESISTIVE LOOP
 * The input CM of 0.1 V puts the gates at 0.35 V with the outputs at 0.6 V.
-Vsp sp 0 PWL(0 0.1 1u 0.1 24u 0.1 25u {0.1+vswing/2} 45u {0.1+vswing/2} 46u {0.1-vswing/2})
-Vsn sn 0 PWL(0 0.1 1u 0.1 24u 0.1 25u {0.1-vswing/2} 45u {0.1-vswing/2} 46u {0.1+vswing/2})
+Vsp sp 0 PWL(0 0.1 3.5u 0.1 4.5u {0.1+vswing/2} 22u {0.1+vswing/2} 23u {0.1-vswing/2})
+Vsn sn 0 PWL(0 0.1 3.5u 0.1 4.5u {0.1-vswing/2} 22u {0.1-vswing/2} 23u {0.1+vswing/2})
 Rinp sp inp 1meg
 Rinn sn inn 1meg
 Rfp outn inp 1meg
@@ -45,15 +45,18 @@ xdut inp inn outp outn vcm ib trimp trimn p1 p1b p2 p2b vdda_ota vddd 0 ota1
 * The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
 * fallback for the operating point. That is harmless, because the circuit then powers up
 * through the supply ramp before anything is measured.
-.tran 2n 66u 0 5n
+.tran 2n 41u 0 5n
 
 * AVERAGES OVER WHOLE CLOCKS
-.meas tran vin_a avg par('v(inp)-v(inn)') from={44u-64*tclk} to=44u
-.meas tran vout_a avg par('v(outp)-v(outn)') from={44u-64*tclk} to=44u
-.meas tran vin_b avg par('v(inp)-v(inn)') from={65u-64*tclk} to=65u
-.meas tran vout_b avg par('v(outp)-v(outn)') from={65u-64*tclk} to=65u
-.meas tran vcm_out avg par('(v(outp)+v(outn))/2') from={65u-64*tclk} to=65u
-.meas tran idd avg i(vota) from={24u-64*tclk} to=24u
+* Each window starts 5 us after the input ramp ends. The loop rings for about 4 us after a step,
+* and a power-up straight into the first level rang for 10 us, so the input waits at zero
+* until the supply is up.
+.meas tran vin_a avg par('v(inp)-v(inn)') from={22u-64*tclk} to=22u
+.meas tran vout_a avg par('v(outp)-v(outn)') from={22u-64*tclk} to=22u
+.meas tran vin_b avg par('v(inp)-v(inn)') from={40.5u-64*tclk} to=40.5u
+.meas tran vout_b avg par('v(outp)-v(outn)') from={40.5u-64*tclk} to=40.5u
+.meas tran vcm_out avg par('(v(outp)+v(outn))/2') from={40.5u-64*tclk} to=40.5u
+.meas tran idd avg i(vota) from={22u-64*tclk} to=22u
 .meas tran gain_db param='20*log10(abs((vout_a-vout_b)/(vin_a-vin_b)))'
 .meas tran supply_ua param='idd*1e6'
 .end

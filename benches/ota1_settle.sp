@@ -2,7 +2,7 @@ ota1 0.4 V differential step in the first integrator at trim codes 0, 32 and 63
 .include $ROOT/build/sim/bias.spice
 .include $ROOT/build/sim/trimdac.spice
 
-.param tclk=195.3125n tstep={1u+80*tclk+tclk/2+2n}
+.param tclk=195.3125n tstep={1u+24*tclk+tclk/2+2n}
 
 * SUPPLIES AND BIAS
 Vdda vdda 0 PWL(0 0 1u {vdd})
@@ -20,7 +20,8 @@ Rlo lo 0 1k
 
 * DC PATHS
 * The resistive paths set the virtual-ground CM of 0.35 V after the ramp, and
-* ideal bench switches take them away five clocks before the step.
+* ideal bench switches take them away five clocks before the step. They open in clock 19,
+* about 3.5 time constants of that CM (100 kohm and 10 pF) after the ramp.
 Vhold hold 0 PWL(0 1 {tstep-5*tclk} 1 {tstep-5*tclk+1n} 0)
 .model dcpath sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
@@ -117,7 +118,7 @@ Rr3n rs3n r3n 10
 
 .control
 run
-let t0 = 1u + 80*195.3125n + 195.3125n/2 + 2n
+let t0 = 1u + 24*195.3125n + 195.3125n/2 + 2n
 let worst = 0
 foreach n 1 2 3
   if $n = 1

@@ -1,8 +1,8 @@
 trim DAC sweep through ota1, input-referred offset at every code
 
 .param tclk=195.3125n
-.param tfirst=8u
-.param tcode={4*tclk}
+.param tfirst=3u
+.param tcode={3*tclk}
 
 * SUPPLIES AND BIAS
 Vdda vdda 0 PWL(0 0 1u {vdd})
@@ -26,6 +26,7 @@ Rp2 p2s p2 50
 Rp2b p2bs p2b 50
 
 * CODE RAMP, ONE CODE PER TCODE FROM TFIRST
+* Each code holds for three clocks, one to settle and two that are averaged.
 Vt0 t0s 0 PULSE(0 {vddd} {tfirst+tcode} 2n 2n {tcode-2n} {2*tcode})
 Vt1 t1s 0 PULSE(0 {vddd} {tfirst+2*tcode} 2n 2n {2*tcode-2n} {4*tcode})
 Vt2 t2s 0 PULSE(0 {vddd} {tfirst+4*tcode} 2n 2n {4*tcode-2n} {8*tcode})

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with short runs of the ideal loop equations and no circuit simulation. A second set of cases was raised later by reading the plan and the specification. A second round, after the first complete circuit, read the revised plan, the locked limits and the first circuit's decks and notes, and ran no simulation. Each case below held for the plan as it stood. The last column names the bench or row that covers it, or the pending entry that will.
+The plan was reviewed before design work by reading and hand calculation, with short runs of the ideal loop equations and no circuit simulation. A second set of cases was raised later by reading the plan and the specification. A second round, after the first complete circuit, read the revised plan, the locked limits and the first circuit's decks and notes, and ran no simulation. A third round read the plan as revised to fit the model's runs into CI, the locked limits, the decks and notes, and the part of the sign-off command that orders its runs. It also ran no simulation, and its cases are the last nine rows. Each case below held for the plan as it stood. The last column names the bench or row that covers it, or the pending entry that will.
 
 One change to the plan came out of the first modulator runs. The six second-integrator switches near 0.6 V became long-channel transmission gates instead of bootstrapped switches, and so did the CMFB switches near 0.6 V. That change was reviewed the same way by a reviewer who saw only the requirements, the plan and the change, with short simulations of the switches, the clock edges and the ideal loop. Its cases are the last rows of the table.
 
@@ -56,7 +56,7 @@ One change to the plan came out of the first modulator runs. The six second-inte
    * - No transistor run raises CAL or moves the trim code, so crossed trim outputs or wrong CAL gating pass every bench and leave 24 mV on silicon.
      - serious
      - A transistor run of the modulator with CAL high and +0.25 V at the input, at codes 0 and 63. The input must not show, and the count must sit about 6 below 128 at code 0 and about 6 above at code 63.
-     - Rows cal_code0 and cal_code63 (sdm_cal) at every corner.
+     - First rows cal_code0 and cal_code63 (sdm_cal) at every corner. sdm_cal left CI in the third round, and its cases are now covered by the clock generator's CAL rows and by model_offset (the third round's second case below).
    * - Phase margin is read in phase 2 only, but in phase 1 the feedback factor rises to 0.94 with a lighter load, and a 60 degree margin can fall to about 44 degrees.
      - serious
      - Both OTAs are measured in their phase-1 and phase-2 configurations and the lower margin is reported.
@@ -101,3 +101,39 @@ One change to the plan came out of the first modulator runs. The six second-inte
      - minor
      - An own row holds the larger gate's and the CMFB gate's on-resistance over 0.33 to 0.87 V at 20 kohm or less at every corner. 20 kohm with the largest sampled capacitor behind such a gate (0.3 pF) is a 6 ns time constant, 15 of them in the 90 ns phase.
      - Row tg_ron (tg_tb) at every corner, and at the crossings (doc/crossings.md).
+   * - The first draft of the CI revision ran the agreement and DC conversion decks on the modulator without clkgen, with the phases written as functions of time and the DAC selects as a function of v(D), so a clock generator fault at ss_cold would pass every row.
+     - serious
+     - Withdrawn. Every modulator run in CI is the whole circuit, driven from CLK through 50 ohm with 1 ns edges.
+     - model_agree and sdm_track, which instantiate sdm with clkgen inside.
+   * - Once sdm_cal left CI, no run exercised the CAL pin. If SIN ignored CAL, Cs1 would see about 0.41 of the input during calibration, and a part powered up with 0.1 V at its input would calibrate against about 41 mV.
+     - serious
+     - clkgen_tb counts SIN pulses while CAL is high and SCAL pulses while CAL is low, each held at 0 at every corner. model_offset's transistor run keeps +0.25 V at the input while CAL is high and moves the trim code, so wrong sc1 gating or crossed trim outputs move offset_after_cal.
+     - Rows sin_pulses_cal_high and scal_pulses_cal_low (clkgen_tb) at every corner; offset_after_cal (model_offset); a copy of clkgen whose SIN ignores CAL, run once outside CI (tests/faults/clkgen_sin_ignores_cal.patch).
+   * - Smooth bench phases removed the breakpoints that kept long runs from stopping, and one Newton try could hold an edge, the comparator's regeneration and the bit's path to the DAC, the traced trigger of the stops and of a silent latch flip.
+     - serious
+     - No bench phases in any modulator run. A deck that loosens a solver setting prints the bits that disagree with the sign of y2 at the strobe, held at 0.
+     - No modulator deck loosens a tolerance, so no deck prints that figure yet (doc/simulation_time.md).
+   * - signoff starts its runs in row order, so with the whole-modulator rows in the middle of the limits file the long runs began about 39 minutes in, and two waves of them plus the fault tail made 114 to 125 minutes on the slower machine.
+     - serious
+     - The rows that run the whole modulator lead the locked limits file, and the plan budgets the schedule, not only the sum.
+     - CI's recorded time in the README beside the machine's CPU a clock, and the bench times in doc/simulation_time.md.
+   * - The per-run figures were below what the slower machine measured. The model's block runs alone took 5.6 to 11 minutes a command, the offset deck 29 to 39 s before any code move, and the block benches 137 to 168 core-minutes.
+     - serious
+     - One short transient per OTA for the model, the offset and the six bit weights in one transient, no block bench over 5 minutes, a lead-in no longer than the common-mode loops need. Parameter files made once a corner before the run are not used, because benches share no results.
+     - The measured time of each bench in doc/simulation_time.md.
+   * - The 20 kHz tracking windows give 7.8 mV a count, so a gain error of 10 to 15 % or a 20 mV offset of the whole circuit passes them.
+     - minor
+     - Kept. conversion_dc and agreement hold the DC count at every corner, and the tracking row still catches a sign error, a stuck loop and an ungated SIN (about 12 counts).
+     - Rows conversion_dc and agreement (model_agree).
+   * - No transistor row told a first-order loop from a second-order one. With the Cd2 path dead the ideal loop's window errors stay at 1.4 counts while y1 and y2 swing 7 and 75 times their designed peaks.
+     - serious
+     - sdm_track prints the peak differential swing of y1 and y2, held by own rows against the loop's scaling with margin.
+     - Rows y1_swing and y2_swing (sdm_track); a copy with Cd2 disconnected, run once outside CI (tests/faults/sdm_cd2_open.patch).
+   * - A failure on the model side of model_agree voids conversion_dc, a transistor row.
+     - minor
+     - Kept. The command fails loudly, and the model is part of the sign-off.
+     - model_agree exits non-zero when the model's block runs or the model fail.
+   * - model_agree needs more than the default 30 minutes a run.
+     - minor
+     - Its bench sets its minutes.
+     - The model_agree entry of signoff/reuna_trim.toml.

@@ -77,3 +77,58 @@ def test_ideal_count_of_a_mean():
 def test_sine_waits_for_its_start():
     values = sine_input([0.0, 1e-6, 1e-6 + 25e-6], 0.5, 10e3, 1e-6)
     assert values == pytest.approx([0.0, 0.0, 0.5])
+
+
+# the 20 kHz bench: 8 clocks of lead-in, phase 0 in clock 6, two windows of 128
+TRACK_20K = ["--period", "195.3125e-9", "--start", str(8.75 * PERIOD), "--count", "128", "--count", "128",
+             "--threshold", "0.6", "--tone", "20e3", "--sine-start", str(6 * PERIOD), "--lag", "2.25"]
+
+
+def run_track_20k(monkeypatch, capsys, trace, amplitude="0.5"):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    status = cli.main(["track", "--trace", trace, "--amplitude", amplitude, *TRACK_20K])
+    out, err = capsys.readouterr()
+    return status, dict(line.split(" = ") for line in out.splitlines()), err
+
+
+def test_ideal_loop_20k_known_windows(monkeypatch, capsys):
+    status, figures, _ = run_track_20k(monkeypatch, capsys, "ideal_track_264.txt")
+    assert status == 0
+    # a half period of a -6 dBFS sine averages 0.5 * 2 / pi, so the ideal count is 84.37 of 128
+    assert figures["ones0"] == "84"
+    assert figures["ones1"] == "44"
+    assert float(figures["error0"]) == pytest.approx(-0.37, abs=0.006)
+    assert float(figures["error1"]) == pytest.approx(0.37, abs=0.006)
+    assert float(figures["window_error"]) == pytest.approx(-0.37, abs=0.006)
+
+
+def test_20k_doubled_amplitude_and_swapped_sign_show(monkeypatch, capsys):
+    status, figures, _ = run_track_20k(monkeypatch, capsys, "ideal_track_264.txt", "1.0")
+    assert status == 0
+    assert float(figures["window_error"]) == pytest.approx(-20.74, abs=0.01)
+    status, figures, _ = run_track_20k(monkeypatch, capsys, "ideal_track_264.txt", "-0.5")
+    assert status == 0
+    assert float(figures["error0"]) == pytest.approx(40.37, abs=0.01)
+    assert float(figures["error1"]) == pytest.approx(-40.37, abs=0.01)
+
+
+def test_20k_worst_window_in_both_orders(monkeypatch, capsys):
+    status, figures, _ = run_track_20k(monkeypatch, capsys, "track_264_plus3_minus1.txt")
+    assert status == 0
+    assert float(figures["error0"]) == pytest.approx(2.63, abs=0.006)
+    assert float(figures["error1"]) == pytest.approx(-0.63, abs=0.006)
+    assert float(figures["window_error"]) == pytest.approx(2.63, abs=0.006)
+    status, figures, _ = run_track_20k(monkeypatch, capsys, "track_264_plus1_minus3.txt")
+    assert status == 0
+    assert float(figures["error0"]) == pytest.approx(0.63, abs=0.006)
+    assert float(figures["error1"]) == pytest.approx(-2.63, abs=0.006)
+    assert float(figures["window_error"]) == pytest.approx(-2.63, abs=0.006)
+
+
+@pytest.mark.parametrize("trace, message", [("track_264_truncated.txt", "ends"),
+                                            ("track_264_garbled.txt", "not a number")])
+def test_20k_broken_trace_fails(monkeypatch, capsys, trace, message):
+    status, figures, err = run_track_20k(monkeypatch, capsys, trace)
+    assert status != 0
+    assert "window_error" not in figures
+    assert message in err

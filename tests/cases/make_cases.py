@@ -28,6 +28,19 @@ def trace(bits, high=1.2, period=PERIOD):
     return "\n".join(lines) + "\n"
 
 
+def flipped(bits, first, first_change, second, second_change):
+    """Bits with ones added (positive change) or taken away in the windows starting at first and second."""
+    bits = list(bits)
+    for start, change in ((first, first_change), (second, second_change)):
+        want = 0 if change > 0 else 1
+        spots = [index for index in range(start + 32, start + 128) if bits[index] == want][: abs(change)]
+        if len(spots) != abs(change):
+            raise ValueError("not enough bits to flip")
+        for index in spots:
+            bits[index] = 1 - want
+    return bits
+
+
 def main():
     three_in_four = [1, 1, 1, 0] * 64
     (HERE / "ones_192_of_256.txt").write_text(HEADER + trace(three_in_four))
@@ -42,6 +55,17 @@ def main():
     # the sine record of the tracking bench: phase 0 in clock 22, 536 clocks
     track = [0.5 * math.sin(2 * math.pi * (m - 22 + 0.5) / 512) if m >= 22 else 0.0 for m in range(536)]
     (HERE / "ideal_track_536.txt").write_text(HEADER + trace(loop_bits(track), period=195.3125e-9))
+    # the 20 kHz record: phase 0 in clock 6, then two windows of 128 from clock 8
+    record = [0.5 * math.sin(2 * math.pi * (m - 6 + 0.5) / 256) if m >= 6 else 0.0 for m in range(264)]
+    ideal = loop_bits(record)
+    (HERE / "ideal_track_264.txt").write_text(HEADER + trace(ideal, period=195.3125e-9))
+    (HERE / "track_264_plus3_minus1.txt").write_text(HEADER + trace(flipped(ideal, 8, 3, 136, -1), period=195.3125e-9))
+    (HERE / "track_264_plus1_minus3.txt").write_text(HEADER + trace(flipped(ideal, 8, 1, 136, -3), period=195.3125e-9))
+    lines = trace(ideal, period=195.3125e-9).splitlines()
+    (HERE / "track_264_truncated.txt").write_text(HEADER + "\n".join(lines[: 2 * 200]) + "\n")
+    garbled = lines[:300] + ["3.906250e-05 1.2e"] + lines[300:]
+    (HERE / "track_264_garbled.txt").write_text(HEADER + "\n".join(garbled) + "\n")
+
     full = trace(three_in_four).splitlines()
     (HERE / "truncated.txt").write_text(HEADER + "\n".join(full[: len(full) // 2]) + "\n")
     garbled = full[:40] + ["1.000000e-05 high"] + full[40:]

@@ -85,3 +85,25 @@ The extracted ota1 (capacitance only, 267 extracted fingers folded into 45 MOS i
 | ota1_ac, lower phase margin (deg) | 69.4 | 73.5 | 62.3 | 70.9 |
 
 With the folded netlist ota1_settle took 278 to 282 s of CPU per corner and ota1_gain 194 to 216 s, against 241 s and 179 s on the schematic at tt. ota1_ac took 924 s at ss_cold and 933 s at ff_hot, against 705 s on the schematic at tt (the time of the extracted run at tt was not recorded).
+
+## Model, calibration logic and the CI runs
+
+The model (model/sdm_model.sv, reuna/model.py), the calibration logic (rtl/cal_ctrl.sv, reuna/cal.py, reuna/offset.py) and the shortened CI runs were built on 2026-12-21. Figures below come from `signoff sim` runs of one bench at one corner on this machine unless a line says otherwise.
+
+- **ota2's gain read 36 dB in the model's block run**, because the bench closed its DC feedback through 1 Mohm resistors, which loaded the output. Fix: the feedback resistors of benches/model_ota2.sp are 100 Mohm to 1.5 Gohm, far above the OTA's output resistance.
+- **The trim weights read 1.3 to 3 mV high** when they were taken from the first integrator's output a few clocks after each code move, because the output had not settled. Fix: the offset deck reads the weights as input-referred steps with the RC time constants of the trim gates allowed for, and reads y1 from clock 8 to 22 of each code.
+- **ota1's time constant read 0.14 ns**, taken from the ringing right after the step. Fix: the time constant is fitted to the error envelope from 25 to 45 ns and from 50 to 70 ns after the step. It is labelled an estimate, and at ss_cold it reads smaller because the step slews first.
+- **ota1 did not clip in the swing run at 3 V of overdrive.** Fix: the swing run drives 5.4 V of overdrive.
+- **The capacitor scale measure came back empty** when it was a measure of a measure. Fix: it is computed as a let vector.
+- **Gmin-stepping warnings voided the ss_cold model runs**, because the parser treated every line with "error" in it as a failure. Fix: only lines that start with "Error" void a run.
+- **-1 dBFS was called unstable** by a rule that asked for the SNDR at -1 dBFS to stay near the -6 dBFS figure. The ideal loop itself gives 68.6 dB at 6 kHz and -1 dBFS (not the plan's 77.8 dB). Fix: a level is stable while its SNDR lies within 20 dB of the peak and y2 does not clip.
+- **Icarus stopped on a case over a string with "VVP ERROR" but exited 0.** Fix: the bench uses if/else, and reuna/cal.py fails on any ERROR line in Icarus's output as well as on its exit code.
+- **An informational line of the calibration bench was parsed as a figure.** Fix: only the lines that name a figure have the form NAME = VALUE.
+- **Relative paths broke the offset deck's includes** when the bench ran from signoff's run folder. Fix: every path is resolved against the project root before it is written into the deck.
+- **At ss_cold the first integrator's output crept for several clocks after start-up**, which read as an offset. Fix: the offset deck reads y1 from clock 8.
+- **Codes 31 and 32 can come out as a near tie** in the neighbour step, where both give the same count within one. Both lie within half a step of the offset, so either is right; cal_tb's range cases accept either code of a tie.
+- **ota1_ac's phase margin depended on where its tone started** (by up to 2 degrees with a 0.5 ns maximum step). Fix: the tone starts at 1.75 us, after the lead-in, and the maximum step stays 0.25 ns.
+- **ota1_gain rang at power-up** when the step came before the supplies settled. Fix: the step comes after the supply is up.
+- **ota1_settle at code 63 moved with the lead-in** once the lead-in was shortened; the figure is the worst of codes 0, 32 and 63 and moved by under 0.1 ns (not a fault).
+- **clkgen_tb could not count SIN pulses against CAL** until v(cal) was saved. Fix: the deck saves it.
+- **model_agree's transistor run stopped at ff_hot with "timestep too small"** at 32.6555 us (about clock 159, 3.2 ns after CLK falls, at node vrefp) when reuna/agree.py wrote its own start-up file for ngspice, with and without KLU and with a lead-in of 12 clocks (the same instant each time: the lead-in and the stop time do not change the trajectory before it). The same circuit as sdm_dc through signoff ran all 280 clocks at ff_hot (192 ones). Fix: reuna/ngspice.py copies signoff's own ngspice start-up file, and fails if it is absent, so every deck a command writes runs under the same settings as signoff's decks.
