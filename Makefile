@@ -43,9 +43,10 @@ check: setup
 	wait $$ota1 || status=1; \
 	cat build/check/ota1.log; exit $$status
 
-# The transistor modulator converting +0.25 V at one corner (CORNER=tt unless given)
+# The transistor modulator converting +0.25 V at one corner (CORNER=tt unless given), or with
+# CAL high at trim codes 0 and 63 (BENCH=sdm_cal)
 convert: setup netlists extracted
-	signoff sim signoff/long/convert.toml sdm_dc --corner $(or $(CORNER),tt)
+	signoff sim signoff/long/convert.toml $(or $(BENCH),sdm_dc) --corner $(or $(CORNER),tt)
 
 # LONG RUNS, outside CI, results recorded in doc/
 # The transistor sine record at tt, hours of CPU

@@ -56,7 +56,7 @@ One change to the plan came out of the first modulator runs. The six second-inte
    * - No transistor run raises CAL or moves the trim code, so crossed trim outputs or wrong CAL gating pass every bench and leave 24 mV on silicon.
      - serious
      - A transistor run of the modulator with CAL high and +0.25 V at the input, at codes 0 and 63. The input must not show, and the count must sit about 6 below 128 at code 0 and about 6 above at code 63.
-     - First rows cal_code0 and cal_code63 (sdm_cal) at every corner. sdm_cal left CI in the third round, and its cases are now covered by the clock generator's CAL rows and by model_offset (the third round's second case below).
+     - First rows cal_code0 and cal_code63 (sdm_cal) at every corner. sdm_cal left CI in the third round. In CI the CAL gating is now held by clkgen_tb's two CAL rows and the trim direction by model_offset's transient of the first integrator (the third round's second case below). The whole modulator with CAL high at codes 0 and 63 runs outside CI (`make convert BENCH=sdm_cal`), and was not run in the third round.
    * - Phase margin is read in phase 2 only, but in phase 1 the feedback factor rises to 0.94 with a lighter load, and a 60 degree margin can fall to about 44 degrees.
      - serious
      - Both OTAs are measured in their phase-1 and phase-2 configurations and the lower margin is reported.

@@ -13,18 +13,20 @@ LEAD_IN = 8            # clocks for both common-mode loops at ss_cold
 COUNTED = 256
 FULL_SCALE = 0.5       # differential peak, V
 TRIM_CODE = 32
+RETRY_STEP = 0.5e-9    # maximum step of the one run again after a stop, half the deck's 1 ns
 
 
 def ideal_ones(vdiff, count=COUNTED):
     return count * (1 + vdiff / FULL_SCALE) / 2
 
 
-def modulator_deck(vdiff, root):
+def modulator_deck(vdiff, root, max_step=None):
     header, netlist = signoff_files()
     code = [(TRIM_CODE >> bit) & 1 for bit in range(5, -1, -1)]
-    trim = "\n".join(f"Vt{5 - index} t{5 - index}_s 0 {{{'vddd' if level else 0}}}"
-                     for index, level in enumerate(code))
+    trim = "\n".join(f"Vt{5 - index} t{5 - index}_s 0 {'{vddd}' if level else 0}"
+                      for index, level in enumerate(code))
     stop = TCLK + (LEAD_IN + COUNTED) * PERIOD
+    step = f" 0 {max_step:g}" if max_step else ""
     # the decks' own surroundings, with the project's root written in
     surroundings = (Path(root) / "benches" / "sdm_env.spice").read_text().replace("$ROOT", str(root))
     return f"""reuna-trim modulator at {vdiff:+.3f} V differential DC, {COUNTED} clocks
@@ -32,8 +34,8 @@ def modulator_deck(vdiff, root):
 .include {netlist}
 {surroundings}
 * INPUT, CAL LOW, TRIM CODE {TRIM_CODE}
-Vinp inp_s 0 {0.6 + vdiff / 2:.6f}
-Vinn inn_s 0 {0.6 - vdiff / 2:.6f}
+Vinp inp_s 0 {0.6 + vdiff / 2:g}
+Vinn inn_s 0 {0.6 - vdiff / 2:g}
 Vcal cal_s 0 0
 {trim}
 
@@ -41,7 +43,7 @@ Vcal cal_s 0 0
 * The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
 * fallback for the operating point. That is harmless, because the circuit powers up through
 * the supply ramp before anything is counted.
-.tran 1n {stop:.9e}
+.tran 1n {stop:.9e}{step}
 .control
 run
 wrdata d.txt v(d)
@@ -52,8 +54,20 @@ quit
 
 
 def transistor_ones(vdiff, folder, root):
-    text = modulator_deck(vdiff, root)
-    run_deck(folder, "sdm_agree", text, minutes=100)
+    """Ones in the counted clocks, and how many runs stopped on the way."""
+    stops = 0
+    try:
+        run_deck(folder, "sdm_agree", modulator_deck(vdiff, root), minutes=100)
+    except SimulationError as error:
+        # ngspice can stop a run with "timestep too small" where a rejected step restarts from
+        # an overflowed iterate. The run is made once more with a shorter maximum step, which
+        # moves every time point, and a second stop fails the command.
+        if "timestep too small" not in str(error):
+            raise
+        print(f"stop: {error}; running again with a {RETRY_STEP * 1e9:g} ns maximum step", file=sys.stderr)
+        stops = 1
+        (Path(folder) / "d.txt").unlink(missing_ok=True)
+        run_deck(folder, "sdm_agree_retry", modulator_deck(vdiff, root, RETRY_STEP), minutes=100)
     time, value = load_trace(Path(folder) / "d.txt")
     # each bit is read three quarters into its clock, after the latch has settled
     start = TCLK + (LEAD_IN + 0.75) * PERIOD
@@ -61,7 +75,7 @@ def transistor_ones(vdiff, folder, root):
     if not vddd > 0:
         raise SimulationError("SIGNOFF_VDDD is not set")
     bits = sample_bits(time, value, start, PERIOD, COUNTED, vddd / 2)
-    return int(bits.sum())
+    return int(bits.sum()), stops
 
 
 def model_ones(vdiff, folder):
@@ -86,7 +100,7 @@ def main():
         return 1
     try:
         modelled = model_ones(vdiff, folder)
-        measured = transistor_ones(vdiff, folder / "transistors", root)
+        measured, stops = transistor_ones(vdiff, folder / "transistors", root)
     except (SimulationError, TraceError, RuntimeError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -94,6 +108,7 @@ def main():
     print(f"ones_model = {modelled}")
     print(f"count_error = {measured - modelled}")
     print(f"ones_error = {measured - ideal_ones(vdiff):g}")
+    print(f"stops = {stops}")
     return 0
 
 

@@ -59,11 +59,20 @@ module cal_ctrl (
           end
         end
 
-        SEARCH: begin
-          if (timer == STEP_LAST) begin
+        SEARCH, NEIGHBOUR: begin
+          if (timer != STEP_LAST) begin
+            timer <= timer + 13'd1;
+            if (timer >= COUNT_FROM)
+              ones <= total;
+          end else begin
             timer <= 13'd0;
             ones  <= 13'd0;
-            if (bit_index != 3'd0) begin
+            if (state == NEIGHBOUR) begin
+              cal   <= 1'b0;
+              if (error >= measured_error)
+                trim <= measured_code;
+              state <= HOLD;
+            end else if (bit_index != 3'd0) begin
               trim      <= below;
               bit_index <= bit_index - 3'd1;
             end else begin
@@ -79,25 +88,6 @@ module cal_ctrl (
                 trim <= 6'd62;
               state <= NEIGHBOUR;
             end
-          end else begin
-            timer <= timer + 13'd1;
-            if (timer >= COUNT_FROM)
-              ones <= total;
-          end
-        end
-
-        NEIGHBOUR: begin
-          if (timer == STEP_LAST) begin
-            timer <= 13'd0;
-            ones  <= 13'd0;
-            cal   <= 1'b0;
-            if (error >= measured_error)
-              trim <= measured_code;
-            state <= HOLD;
-          end else begin
-            timer <= timer + 13'd1;
-            if (timer >= COUNT_FROM)
-              ones <= total;
           end
         end
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wall time of every bench run in a signoff out folder, from its deck and log times, as a table."""
+"""Wall time of every bench run in a signoff out folder, from its deck or command and log times, as a table."""
 
 import sys
 from collections import defaultdict
@@ -14,12 +14,14 @@ def main():
         spec = Path(out) / "spec"
         if not spec.is_dir():
             raise SystemExit(f"{out}: no spec folder, so no bench ran there")
-        for deck in sorted(spec.glob("*/**/run.sp")):
-            log = deck.with_name("run.log")
+        # A deck bench leaves run.sp and run.log, a command bench command.log.cmd and command.log.
+        starts = [(deck, deck.with_name("run.log")) for deck in spec.glob("*/**/run.sp")]
+        starts += [(line, line.with_name("command.log")) for line in spec.glob("*/**/command.log.cmd")]
+        for start, log in sorted(starts):
             if not log.exists():
-                raise SystemExit(f"{deck.parent}: a deck with no log")
-            bench = deck.relative_to(spec).parts[0]
-            minutes[(Path(out).name, bench)].append((log.stat().st_mtime - deck.stat().st_mtime) / 60)
+                raise SystemExit(f"{start.parent}: a run with no log")
+            bench = start.relative_to(spec).parts[0]
+            minutes[(Path(out).name, bench)].append((log.stat().st_mtime - start.stat().st_mtime) / 60)
     print("| configuration | bench | runs | longest (min) | sum (min) |")
     print("|---|---|---|---|---|")
     for (config, bench), values in sorted(minutes.items(), key=lambda item: -max(item[1])):

@@ -13,6 +13,10 @@ rm -rf "$out"
 mkdir -p "$out/base"
 git archive "$base" | tar -x -C "$out/base"
 make -s -C "$out/base" netlists
+# A base with ota1 drawn has no ota1 netlist in build/sim, so it needs its own extraction.
+if grep -q '^extracted:' "$out/base/Makefile"; then
+  make -s -C "$out/base" extracted
+fi
 make -s netlists extracted
 
 # DECKS
@@ -48,6 +52,7 @@ EOF
     fi
     sed -n '2,/^\.tran/p' "$source/benches/sdm_dc.sp" \
       | sed -e "s|^\.include \$ROOT/benches/sdm_env.spice|.include $run/env.spice|" \
+            -e "s|first=[0-9]*|first=$first|" \
             -e "s|counted=[0-9]*|counted=$clocks|" \
             -e '/^\.save/d' \
       | if [ -n "$tmax" ]; then sed "s|^\(\.tran .*\)$|\1 0 $tmax|"; else cat; fi

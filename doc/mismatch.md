@@ -59,3 +59,32 @@ CPU is user and system time from `/usr/bin/time`, library load included, and the
 | KLU, reltol 1e-4, trtol 15, uic | ran, 0.53072 mV | ran, -0.13082 mV |
 
 So a stop follows no one setting: it depends on where the time points fall, as the modulator's stops do (Simulation time of the transistor modulator, "Cause of the stops"), and one setting at the deck's own tolerances (KLU with uic) stopped too, again 0.4 ns into a fall of SCAL. The deck keeps its settings, under which the 120 samples of the results above all ran. A sample at ss_cold stays at about 39 s of CPU, over the 30 s that the plan allows, and signoff/pending keeps offset_deck_time.
+
+## Calibration on the model (model_offset)
+
+model_offset holds the offset row of the specification. For each sample one transient of benches/ota1_trim.sp runs the mismatched first integrator with the clock generator making its phases, CAL high and +0.25 V at the input through 100 ohm, so a SIN that ignored CAL would show at once. The trim code is moved through the TRIM pins: code 32 for clocks 8 to 10, then 33, 34, 36, 40, 48 and 31 for two clocks each. The drift of y1 at code 32 gives the offset, and the change of drift at each code gives the input-referred weight of each trim bit, the MSB from the 32 to 31 carry. reuna/offset.py then runs rtl/cal_ctrl.sv against the model in Icarus with that offset and those six weights (every other model parameter ideal), and prints the offset before calibration (at code 32), the residual offset at the held code and the clocks to a held code.
+
+40 fixed-seed samples at each corner, from `signoff sim signoff/reuna_trim.toml model_offset --corner CORNER -j 4` (2026-12-21, commit 302c1d9, ota1 extracted, the other blocks schematics with wire loads):
+
+| corner | before, mean (mV) | before, sigma (mV) | before, range (mV) | after, largest (mV) | after, mean (mV) | held codes | bit-0 weight (mV) | 31 to 32 carry (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.432 | 0.390 | -0.210 to 1.323 | 0.526 | 0.183 | 30 to 32 | 0.726 to 0.824 | 0.622 to 0.982 |
+| ss_cold | 0.411 | 0.360 | -0.204 to 1.218 | 0.486 | 0.179 | 30 to 32 | 0.703 to 0.804 | 0.553 to 0.948 |
+| ff_hot | 0.425 | 0.427 | -0.266 to 1.407 | 0.579 | 0.196 | 30 to 32 | 0.728 to 0.824 | 0.680 to 1.004 |
+
+Every sample calibrates in 29184 clocks against the 32768 allowed, and the largest residual is 0.58 mV against the 1.0 mV limit. The residual is set by the carry at 31 to 32, which every offset here straddles. Under mismatch that step reaches 1.0 mV, about 0.23 mV more than the bit-0 step, against the 0.09 mV at 3 sigma that the plan's budget assumed for it. Half of it, with the count error on top, gives the largest residuals. ota1_trim places bias, loads, DAC and OTA in the offset deck's order, so a seed draws the same mismatch in both. Samples 1 and 2 at tt read -0.204 and +0.216 mV here against -0.189 and +0.241 mV in the offset deck, which reads other clocks with a fixed code, and the sigma at tt is 0.390 against 0.394 mV.
+
+Each sample took 50 to 53 s of CPU (the Icarus run included) and 1.0 to 1.4 minutes of wall time, four at a time beside up to seven modulator runs. The plan allows a minute a sample on the slower machine.
+
+## Residual offset over temperature
+
+`make drift` calibrates each sample at typical and 27 C as model_offset does, then runs the same transient at -40 C and at 85 C with the same mismatch and reads the residual at the held code (signoff/long/drift.toml, 4 samples at tt, 2026-12-21, 10 minutes of CPU, model with offset and trim weights from the extracted ota1 and the schematic trim DAC):
+
+| sample | before (mV) | held code | after, 27 C (mV) | -40 C (mV) | 85 C (mV) |
+|---|---|---|---|---|---|
+| 1 | -0.204 | 32 | 0.204 | 0.189 | 0.224 |
+| 2 | 0.216 | 32 | 0.216 | 0.230 | 0.197 |
+| 3 | 0.365 | 31 | 0.372 | 0.321 | 0.403 |
+| 4 | 0.354 | 31 | 0.268 | 0.225 | 0.301 |
+
+The residual moves by 0.051 mV at most over temperature, because the trim step follows the pair's gm. Only 4 samples were run, so this shows the drift of typical parts, not its tail.

@@ -4,7 +4,7 @@ The transistor modulator holds about 290 PSP103 transistors, evaluated through O
 
 ## Measurement
 
-`make speed` runs scripts/speed.sh. It takes the circuit of commit b6031db from git into build/speed/base, writes the sdm_dc deck at tt for that circuit and for the work tree, each with the header that signoff writes and with its own cells, sources and solver settings, and starts both ngspice runs at the same time. Each run goes through the supply ramp and the deck's 24-clock lead-in, then 40 counted clocks, and ngspice's rusage is read at both ends of those 40 clocks. The script also prints how many of the 40 bits differ and the largest difference of y1 at the end of phase 2. A third argument (for example `scripts/speed.sh b6031db 40 20n`) adds a maximum step to the work side's .tran line, so that a deck change can be measured before it is made.
+`make speed` runs scripts/speed.sh. It takes the circuit of commit b6031db from git into build/speed/base, writes the sdm_dc deck at tt for that circuit and for the work tree, each with the header that signoff writes and with its own cells, sources and solver settings, and starts both ngspice runs at the same time. Each run goes through the supply ramp and the work tree's lead-in (24 clocks until the third round, 8 since), then 40 counted clocks, and ngspice's rusage is read at both ends of those 40 clocks. The script also prints how many of the 40 bits differ and the largest difference of y1 at the end of phase 2. A third argument (for example `scripts/speed.sh b6031db 40 20n`) adds a maximum step to the work side's .tran line, so that a deck change can be measured before it is made.
 
 ## Side by side
 
@@ -153,6 +153,39 @@ What follows:
 - The rate of stops grows with the truncation tolerance and the maximum step. At the deck's settings no stop has been seen in the CI runs (ten modulator runs of 280 to 536 clocks each). At trtol 30 and 20 ns the runs above stopped after 30 to 104 clocks, and the runs that did not stop prove little, because a stop depends on where the time points fall.
 - reltol 1e-3 with trtol 3 and a 20 ns step (D7, D11, D16, and with KLU D18) gives the same bits and y1 within 0.016 mV at 0.57 of b6031db's iterations and 0.60 of its CPU, and did not stop in 64 to 174 clocks, but its steps are as long as those of trtol 30, and D9 with a 1 ns step stopped. On the whole decks it stopped sdm_dc at ff_hot after 110 clocks (D19), at the start of a CLK ramp as D5 and D13 did, and sdm_track at tt after 525 of its 536 clocks (D20). Neither stop was traced. So it is not kept.
 - A cure would let no step hold the phase chain and the comparator's regeneration, or restart a rejected step from the accepted solution. The first asks for short steps wherever the chain may start, which is what today's tolerance gives; the second is ngspice's behaviour with OSDI devices and not the project's to change. The circuit's levers that remain are fewer devices (every iteration evaluates all of the about 290 PSP devices) and fewer sequential edges, and neither halves the CPU on its own: the edge changes of run 5 gave 4 %.
+
+## The runs of the model rows
+
+CI no longer runs sdm_dc or sdm_cal. The whole modulator runs in CI ten times: model_agree at -0.25, 0 and +0.25 V at each corner (the lead-in and 256 clocks, then the model) and sdm_track at tt (a -6 dBFS 20 kHz sine, the lead-in and two 128-clock windows). Both use 8 clocks of lead-in, which covers the common-mode loops at ss_cold. `make convert` keeps sdm_dc outside CI (signoff/long/convert.toml). The CAL path is held by clkgen_tb's two counting rows at every corner and by model_offset's transient of the first integrator.
+
+sdm_track at tt took 868 s of CPU for its 264 clocks after the supply ramp (3.3 s a clock) and 14.7 minutes of wall time (`signoff sim signoff/reuna_trim.toml sdm_track --corner tt`, 2026-12-21). model_agree took 16.4 minutes a run at ff_hot, three at once beside four offset runs. A model_offset sample took 50 to 53 s of CPU, and model_sndr 2.2 minutes a corner, 32 s of it in its block runs.
+
+The block benches lost what came before their measurement, and what they measure stayed (wall minutes at tt, ss_cold and ff_hot, `signoff sim` one bench at a time, 2026-12-21, beside other runs):
+
+| bench | before, longest in the CI of 485b1d4 (min) | after (min) | figure before, tt / ss_cold / ff_hot | after |
+|---|---|---|---|---|
+| ota1_ac | 22.9 | 3.4 / 3.8 / 3.5 | 69.43 / 73.5 / 62.3 deg | 69.57 / 73.66 / 62.40 deg |
+| ota1_settle | 10.8 | 0.8 / 0.9 / 0.7 | 59.57 / 64.2 / 49.0 ns | 59.51 / 64.16 / 48.95 ns |
+| ota1_gain | 8.0 | 1.0 / 0.9 / 0.9 | 70.72 / 71.9 / 69.0 dB | 70.73 / 71.93 / 68.96 dB |
+| trim_sweep | 5.9 | 2.0 / 1.3 / 1.6 | 24.1 / 23.3 / 24.5 mV | 24.12 / 23.32 / 24.47 mV |
+
+ota1_ac starts its injected tones after the lead-in at 1.75 us and keeps its 0.25 ns maximum step, because a 0.5 ns step moved the phase by 2 degrees. ota1_gain steps its input once the supplies are up, where an earlier step rang through the power-up.
+
+KLU is not in the modulator decks. The condition for it is a whole record at each corner with the same counts, and only one such record exists (sdm_track at tt, D21 below), so the decks stay on ngspice's Sparse solver. No modulator deck loosens a tolerance, so none prints the count of bits that disagree with the sign of y2 at the strobe.
+
+model_agree writes its own deck, and at ff_hot and +0.25 V its first version stopped with "timestep too small" at 32.66 us. The stop followed the last digit of the input's text, as the design notes tell, and the command now writes its sources as sdm_dc does. A run that still stops is made once more with a 0.5 ns maximum step, and the command prints the count as stops.
+
+`make speed` on the machine of the third round's CI (8 cores, AMD EPYC, 2026-12-22, commit 302c1d9 with the changes of this round, the machine otherwise idle), with both sides now counting from the work tree's 8-clock lead-in:
+
+| side | CPU (s) | accepted points | rejected points | Newton iterations |
+|---|---|---|---|---|
+| b6031db | 2.93 | 544 | 161 | 2338 |
+| work tree, extracted ota1 | 2.99 | 554 | 163 | 2330 |
+| work tree / b6031db | 1.02 | 1.02 | 1.01 | 1.00 |
+
+The iterations a clock are those of the earlier runs, and the CPU a clock is 2.99 s against 7.83 to 9.12 s on the machine of the earlier tables, so this machine is about 2.6 to 3 times as fast a clock. Budgets below are given for the machine that ran them.
+
+The lever on the device count was measured and not taken. Transmission gates in place of the two bootstrapped CAL switches of Cs1 settle in time at ss_cold and remove 18 of the 293 MOSFETs, but `bash scripts/speed.sh 302c1d9 40` gave the same 556 accepted and 166 rejected points and 2343 Newton iterations a clock on both sides, and 0.98 of the CPU. The CAL switches do not switch while CAL is low, and the time points come from the edges.
 
 ## Time of every bench in CI
 
