@@ -27,43 +27,43 @@ The calibration logic (rtl/cal_ctrl.sv) runs from CLK and an active-low reset. A
 
 ## Results
 
-The figures come from the CI sign-off run of CIRUN. ota1 is drawn, so every bench and the modulator simulate its extracted layout (Magic, capacitance only, fingers folded back into one instance each). The other blocks are schematics with their estimated wire loads, every block biased from the bias cell. The model's figures come from model/sdm_model.sv with every parameter taken from block runs of the same command at the same corner. Rows marked pending are on signoff/pending.
+The figures come from the CI sign-off run of 2026-12-22 (.ci/run in a fresh clone of commit d6ee476 with an empty HOME, 39 minutes on 8 cores, no other run on the machine). ota1 is drawn, so every bench and the modulator simulate its extracted layout (Magic, capacitance only, fingers folded back into one instance each). The other blocks are schematics with their estimated wire loads, every block biased from the bias cell. The model's figures come from model/sdm_model.sv with every parameter taken from block runs of the same command at the same corner. Rows marked pending are on signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
-| SNDR at -6 dBFS in 20 kHz, worst of 1.8, 6.0 and 13.0 kHz (dB) | >= 78 | SNDR_TT | SNDR_SS | SNDR_FF | model, noise estimated | met |
-| SNDR, stretch (dB) | >= 84 | | | | model | missed, printed |
-| offset after calibration, largest of 40 samples (mV) | <= 1.0 | OFF_TT | OFF_SS | OFF_FF | model, offset and trim steps from the mismatched extracted ota1 | met |
+| SNDR at -6 dBFS in 20 kHz, worst of 1.8, 6.0 and 13.0 kHz (dB) | >= 78 | 80.57 | 80.57 | 80.48 | model, noise estimated | met |
+| SNDR, stretch (dB) | >= 84 | 80.57 | 80.57 | 80.48 | model | missed, printed |
+| offset after calibration, largest of 40 samples (mV) | <= 1.0 | 0.526 | 0.486 | 0.579 | model, offset and trim steps from the mismatched extracted ota1 | met |
 | clocks to a held code | <= 32768 | 29184 | 29184 | 29184 | model with rtl/cal_ctrl.sv | met |
-| offset before calibration, 40 samples (mV) | reported | BEF_TT | BEF_SS | BEF_FF | transistors, extracted ota1 | |
-| ones in 256 clocks, transistors minus model, at -0.25 / 0 / +0.25 V | +-4 | AG_TT | AG_SS | AG_FF | transistors and model | met |
-| ones in 256 clocks at +0.25 V, minus 192 | +-4 | DC_TT | DC_SS | DC_FF | transistors | met |
-| worst 128-clock window of a -6 dBFS 20 kHz sine, ones minus the window's ideal count | +-4 | TRACK | | | transistors | met |
-| power at 1.2 V, 27 C (mW) | <= 1.2 | POWER | | | transistors | met |
-| peak differential swing of y1 / y2 in the tracking record (V) | <= 0.55 / 0.2 | SWING | | | transistors | own rows, met |
-| ota1 DC gain, CMFB clocked (dB) | >= 66 | GAIN_TT | GAIN_SS | GAIN_FF | extracted | met |
-| ota1 phase margin, lower of both phases (deg) | >= 55 | PM_TT | PM_SS | PM_FF | extracted | met |
-| ota1 0.4 V step to 0.1 %, worst of codes 0, 32, 63 (ns) | <= 80 | SET_TT | SET_SS | SET_FF | extracted | met, here and in signoff/ota1.toml |
-| ota1 CMFB recovery (clocks) | <= 16 | CM1_TT | CM1_SS | CM1_FF | extracted | met |
-| ota2 phase margin, lower of both phases (deg) | >= 55 | PM2_TT | PM2_SS | PM2_FF | schematic | met |
-| ota2 CMFB recovery (clocks) | <= 16 | CM2_TT | CM2_SS | CM2_FF | schematic | met |
-| bias start-up after a 1 us / 100 us ramp (us) | <= 5 | BS_TT | BS_SS | BS_FF | schematic | met |
+| offset before calibration, 40 samples (mV) | reported | -0.21 to 1.32 | -0.20 to 1.22 | -0.27 to 1.41 | transistors, mismatched extracted ota1 | reported |
+| ones in 256 clocks, transistors minus model, at -0.25 / 0 / +0.25 V | +-4 | -1 / -1 / -1 | -1 / +1 / -1 | -1 / 0 / -1 | transistors and model | met |
+| ones in 256 clocks at +0.25 V, minus 192 | +-4 | 0 | 0 | 0 | transistors | met |
+| worst 128-clock window of a -6 dBFS 20 kHz sine, ones minus the window's ideal count | +-4 | -0.37 | | | transistors | met |
+| power at 1.2 V, 27 C (mW) | <= 1.2 | 0.58 | | | transistors | met |
+| peak differential swing of y1 / y2 in the tracking record (V) | <= 0.55 / 0.2 | 0.462 / 0.153 | | | transistors | own rows, met |
+| ota1 DC gain, CMFB clocked (dB) | >= 66 | 70.7 | 71.9 | 69.0 | extracted | met |
+| ota1 phase margin, lower of both phases (deg) | >= 55 | 69.6 | 73.7 | 62.4 | extracted | met |
+| ota1 0.4 V step to 0.1 %, worst of codes 0, 32, 63 (ns) | <= 80 | 59.5 | 64.2 | 49.0 | extracted | met, here and in signoff/ota1.toml |
+| ota1 CMFB recovery (clocks) | <= 16 | 1 | 0 | 1 | extracted | met |
+| ota2 phase margin, lower of both phases (deg) | >= 55 | 91.4 | 91.5 | 91.4 | schematic | met |
+| ota2 CMFB recovery (clocks) | <= 16 | 4 | 3 | 5 | schematic | met |
+| bias start-up after a 1 us / 100 us ramp (us) | <= 5 | 0 / 0 | 0.18 / 0 | 0 / 0 | schematic | met |
 | calibration bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL on the model, Icarus | met |
 | calibration logic routed, setup and hold slack | | | | | | pending: the OpenROAD flow is not built |
-| SIN pulses with CAL high / SCAL pulses with CAL low | 0 / 0 | CG_TT | CG_SS | CG_FF | schematic | own rows, met |
-| clock non-overlap (ns) | >= 1.0 | NO_TT | NO_SS | NO_FF | schematic | own row, met |
-| trim range (mV) | >= 20 | TR_TT | TR_SS | TR_FF | extracted ota1 | own row, met |
-| trim step, smallest and largest (mV) | 0.65 to 0.86 | ST_TT | ST_SS | ST_FF | extracted ota1 | own rows, met |
-| comparator decision at 1 mV (ns) | <= 10 | CD_TT | CD_SS | CD_FF | schematic | own row, met |
-| comparator offset, 20 mismatch samples at tt (mV) | +-10 | CO_TT | | | schematic | own row, met |
-| bootstrapped switch, largest on-resistance (ohm) | <= 400 | BR_TT | BR_SS | BR_FF | schematic | own row, met |
-| transmission gate, largest on-resistance over 0.33 to 0.87 V (kohm) | <= 20 | TG_TT | TG_SS | TG_FF | schematic | own row, met |
+| SIN pulses with CAL high / SCAL pulses with CAL low | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | own rows, met |
+| clock non-overlap (ns) | >= 1.0 | 1.60 | 1.61 | 1.52 | schematic | own row, met |
+| trim range (mV) | >= 20 | 24.1 | 23.3 | 24.5 | extracted ota1 | own row, met |
+| trim step, smallest and largest (mV) | 0.65 to 0.86 | 0.761 / 0.775 | 0.734 / 0.752 | 0.774 / 0.784 | extracted ota1 | own rows, met |
+| comparator decision at 1 mV (ns) | <= 10 | 0.68 | 1.07 | 0.42 | schematic | own row, met |
+| comparator offset, 20 mismatch samples at tt (mV) | +-10 | -3.91 to +3.65 | | | schematic | own row, met |
+| bootstrapped switch, largest on-resistance (ohm) | <= 400 | 193 | 246 | 165 | schematic | own row, met |
+| transmission gate, largest on-resistance over 0.33 to 0.87 V (kohm) | <= 20 | 11.5 | 17.6 | 8.0 | schematic | own row, met |
 | ota1 input-referred thermal noise at 1 MHz, .noise estimate (nV/rtHz) | <= 12 | 12.1 | 10.3 | 13.2 | extracted | own row, pending after three attempts |
 | ota1 input-referred flicker noise in 20 kHz, .noise estimate (uV) | <= 4.5 | 8.1 | 7.3 | 8.7 | extracted | own row, pending after three attempts |
 
-The model's largest stable input lies at MAXSTABLE dBFS at every corner: the level sweep keeps its SNDR within 20 dB of the peak with y2 unclipped up to there (model_sndr). ota1's layout is 118.0 um by 156.3 um, 18433 um2 (`signoff run signoff/ota1.toml`, which also signs off its DRC, LVS and extracted settling at all three corners, SIGNOFF_OTA1 in the same CI run).
+The model's largest stable input lies at -0.5 dBFS at every corner: the level sweep keeps its SNDR within 20 dB of the peak with y2 unclipped up to there (model_sndr). ota1's layout is 118.0 um by 156.3 um, 18433 um2 (`signoff run signoff/ota1.toml`, which also signs off its DRC, LVS and extracted settling at all three corners, SIGNOFF PASS in the same CI run).
 
-CI took CIMIN minutes on this machine (8 cores, AMD EPYC), whose CPU a clock is SPEED s on sdm_dc at tt (`make speed`, CPU a clock of the work tree over 40 clocks). Earlier CI runs on slower machines took 82 to 103 minutes with sdm_dc and sdm_cal in CI. The time of every bench is in doc/simulation_time.md.
+CI took 39 minutes on this machine (8 cores, AMD EPYC), whose CPU a clock is 2.99 s on sdm_dc at tt (`make speed`, CPU a clock of the work tree over 40 clocks). Earlier CI runs on slower machines took 82 to 103 minutes with sdm_dc and sdm_cal in CI. The time of every bench is in doc/simulation_time.md.
 
 Figures from runs outside CI, each recorded in doc/ with the command that made it:
 
@@ -73,8 +73,8 @@ Figures from runs outside CI, each recorded in doc/ with the command that made i
 | each block's shortest bench at the crossings (`make crossings`) | every row met | doc/crossings.md |
 | first-integrator offset before trim, 40 mismatch samples a corner (`make offset`) | largest 1.46 mV, sigma 0.36 to 0.43 mV, against a trim range of 23 mV or more | doc/mismatch.md |
 | residual offset at -40 C and 85 C after calibration at 27 C, 4 samples (`make drift`) | at most 0.32 and 0.40 mV, within 0.051 mV of the 27 C residual | doc/mismatch.md |
-| sdm_dc at ff_hot (`make convert CORNER=ff_hot`) | 192 ones, 0 counts of error, 0.790 mW | doc/simulation_time.md |
-| sdm_dc at tt against commit b6031db, side by side (`make speed`) | 1.08 of its CPU a clock with the extracted ota1, 1.00 of its Newton iterations (earlier machine) | doc/simulation_time.md |
+| sdm_dc at ff_hot (`make convert CORNER=ff_hot`, 24 clocks of lead-in then) | 192 ones, 0 counts of error, 0.790 mW | doc/simulation_time.md |
+| sdm_dc at tt against commit b6031db, side by side (`make speed`) | 2.99 s of CPU a clock here, 1.02 of b6031db's in the same run, 1.00 of its Newton iterations | doc/simulation_time.md |
 
 ## Running it
 

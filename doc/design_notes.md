@@ -106,6 +106,21 @@ The model (model/sdm_model.sv, reuna/model.py), the calibration logic (rtl/cal_c
 - **ota1_gain rang at power-up** when the step came before the supplies settled. Fix: the step comes after the supply is up.
 - **ota1_settle at code 63 moved with the lead-in** once the lead-in was shortened; the figure is the worst of codes 0, 32 and 63 and moved by under 0.1 ns (not a fault).
 - **clkgen_tb could not count SIN pulses against CAL** until v(cal) was saved. Fix: the deck saves it.
-- **model_agree's transistor run stopped at ff_hot and +0.25 V** with "timestep too small" at 32.6555 us (about clock 159, 3.2 ns after CLK falls, ngspice naming node vrefp), while sdm_dc, the same circuit at the same input and corner, ran all its 280 clocks (192 ones, `signoff sim signoff/long/convert.toml sdm_dc --corner ff_hot`, 2026-12-21). The stop came at the same instant with ngspice's own start-up file or signoff's, with KLU, with a lead-in of 12 clocks and with the cells in sdm_dc's order. The two decks already differed in their first solution at t = 0, in the eighth digit, and taking one change at a time from one deck to the other traced that to the input sources: the command wrote 0.725000 where sdm_dc writes 0.725. ngspice reads the two strings as numbers that differ in the last bit, and that is enough to put the run on another trajectory. At ff_hot, -0.25 V and 0 V ran through (64 and 128 ones). Fix: the command writes its sources as sdm_dc does, so that at +0.25 V it makes the run that sdm_dc makes, and its cells come in sdm_dc's order. A run that still stops is made once more with a 0.5 ns maximum step, half the deck's, and the command prints how many runs stopped (stops). A second stop fails the command. The cause of the stop itself is the one traced in the notes on simulation time: a rejected step that restarts from an overflowed iterate.
+- **model_agree's transistor run stopped at ff_hot and +0.25 V** with "timestep too small" at 32.6555 us (about clock 159, 3.2 ns after CLK falls, ngspice naming node vrefp), while sdm_dc, the same circuit at the same input and corner, ran all its 280 clocks (192 ones, `signoff sim signoff/long/convert.toml sdm_dc --corner ff_hot`, 2026-12-21). The stop came at the same instant with ngspice's own start-up file or signoff's, with KLU, with a lead-in of 12 clocks and with the cells in sdm_dc's order. The two decks already differed in their first solution at t = 0, in the eighth digit, and taking one change at a time from one deck to the other traced that to the input sources: the command wrote 0.725000 where sdm_dc writes 0.725. ngspice reads the two strings as numbers that differ in the last bit, and that is enough to put the run on another trajectory. At ff_hot, -0.25 V and 0 V ran through (64 and 128 ones). With the fix all nine runs ran through without a stop, in a run of their own and in the CI run of commit d6ee476. Fix: the command writes its sources as sdm_dc does, so that at +0.25 V it makes the run that sdm_dc makes. Its cells also come in sdm_dc's order, which alone did not move the stop. A run that still stops is made once more with a 0.5 ns maximum step, half the deck's, and the command prints how many runs stopped (stops). A second stop fails the command. The cause of the stop itself is the one traced in the notes on simulation time: a rejected step that restarts from an overflowed iterate.
 - **`make speed` could not build a base side with ota1 drawn**, because it included build/sim/ota1.spice, which the Makefile no longer writes. Fix: scripts/speed.sh runs `make extracted` in any base whose Makefile has that target.
 - **The transmission-gate CAL switches were measured and not kept.** A gate of 4 um / 0.5 um NMOS and 8 um / 0.5 um PMOS in place of each bootstrapped CAL switch of Cs1, with one inverter added in clkgen for the complement of SCAL, settles Cs1 to VCM in 13.3 time constants at ss_cold (0.72 uV, 11.3 time constants with VCM 50 mV high) and removes 18 of the modulator's 293 MOSFETs. Side by side with `bash scripts/speed.sh 302c1d9 40` it gave 556 accepted and 166 rejected points and 2343 Newton iterations a clock on both sides, and 0.98 of the CPU. The time points come from the switching edges, and the CAL switches do not switch while CAL is low, so the lever saves nothing in the modulator runs. It was not taken, because it would add a clkgen port and move every trajectory for no gain in time.
+
+## Faulty copies
+
+Each copy below is a patch in tests/faults/ applied to a copy of the project, run once on 2026-12-21 unless it is a planted fault that CI runs.
+
+| copy | run | result | caught |
+|---|---|---|---|
+| cal_ctrl_keeps_wrong_half (a search step keeps the wrong half) | cal_tb, and in CI as a planted fault of row cal_bench | 12 failures | yes |
+| sdm_cd2_open (Cd2 left out of the second integrator) | sdm_track at tt cut to the lead-in and 64 clocks | y1 swings 1.289 V and y2 1.122 V against 0.55 and 0.2 V | yes, by y1_swing and y2_swing |
+| clkgen_sin_ignores_cal (SIN follows P1D with CAL high) | clkgen_tb at tt | 6 SIN pulses with CAL high | yes, by sin_pulses_cal_high |
+| clkgen_sin_ignores_cal | model_offset at tt | y1 leaves its linear range and the command fails | yes, the row gets no figure |
+| trim outputs crossed (a copy changed by hand, no patch kept) | model_offset at tt | 24.16 mV after calibration | yes, by offset_after_cal |
+| count window of 4095 clocks instead of 4096 (a copy changed by hand, no patch kept) | cal_tb | no failure; the residual moves by about 0.12 mV | no |
+
+The short count window is a miss of cal_tb: the bench holds the residual offset, and one clock less of counting moves it by less than its tolerance. The bench does not count the clocks of a step.

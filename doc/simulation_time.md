@@ -173,7 +173,7 @@ ota1_ac starts its injected tones after the lead-in at 1.75 us and keeps its 0.2
 
 KLU is not in the modulator decks. The condition for it is a whole record at each corner with the same counts, and only one such record exists (sdm_track at tt, D21 below), so the decks stay on ngspice's Sparse solver. No modulator deck loosens a tolerance, so none prints the count of bits that disagree with the sign of y2 at the strobe.
 
-model_agree writes its own deck, and at ff_hot and +0.25 V its first version stopped with "timestep too small" at 32.66 us. The stop followed the last digit of the input's text, as the design notes tell, and the command now writes its sources as sdm_dc does. A run that still stops is made once more with a 0.5 ns maximum step, and the command prints the count as stops.
+`make convert CORNER=ff_hot` (sdm_dc with its 24-clock lead-in of then, 2026-12-21) gave 192 ones and 0.790 mW in 14.8 minutes. model_agree writes its own deck, and at ff_hot and +0.25 V its first version stopped with "timestep too small" at 32.66 us. The stop followed the last digit of the input's text, as the design notes tell, and the command now writes its sources as sdm_dc does. A run that still stops is made once more with a 0.5 ns maximum step, and the command prints the count as stops.
 
 `make speed` on the machine of the third round's CI (8 cores, AMD EPYC, 2026-12-22, commit 302c1d9 with the changes of this round, the machine otherwise idle), with both sides now counting from the work tree's 8-clock lead-in:
 
@@ -189,9 +189,36 @@ The lever on the device count was measured and not taken. Transmission gates in 
 
 ## Time of every bench in CI
 
-The tables give wall minutes, from each run's deck to the end of its log, made by `python3 scripts/bench_times.py build/signoff/reuna_trim build/signoff/ota1` in the clone of each CI run. The modulator decks (ten runs) set CI's time. sdm_track starts once the set-up, the layout and its extraction are done, and the last two sdm_cal runs can only start once earlier runs have freed their cores.
+The tables give wall minutes, from each run's deck or command to the end of its log, made by `python3 scripts/bench_times.py build/signoff/reuna_trim build/signoff/ota1` in the clone of each CI run. The whole-modulator runs set CI's time.
 
-The .ci/run on a fresh clone of commit 485b1d4 (2026-12-21, 98 minutes on 8 cores with an empty HOME) had two runs outside CI beside it, the sine record and run D20 below. Both ran at the lowest priority, but for its first 10 minutes they still took a full core each, because they had been started in sessions of their own, and the kernel shares the CPU between sessions before it weighs priorities. sdm_track started 11 minutes into the run and took 85 minutes.
+The .ci/run on a fresh clone of commit d6ee476 (2026-12-22, 39 minutes on 8 cores, AMD EPYC, with an empty HOME and no other run on the machine, CPU a clock 2.99 s in `make speed`) gave the table below. The nine model_agree runs and sdm_track start first, because their rows lead the limits file, and the 120 model_offset samples and the block benches fill the cores around them. The ota1 configuration ran beside the modulator's.
+
+| configuration | bench | runs | longest (min) | sum (min) |
+|---|---|---|---|---|
+| reuna_trim | model_agree | 9 | 17.5 | 142.9 |
+| reuna_trim | sdm_track | 1 | 14.9 | 14.9 |
+| reuna_trim | ota1_ac | 3 | 4.0 | 11.7 |
+| reuna_trim | model_sndr | 3 | 2.1 | 6.2 |
+| reuna_trim | trim_sweep | 3 | 1.4 | 4.0 |
+| ota1 | ota1_settle | 3 | 1.3 | 3.6 |
+| reuna_trim | ota1_cm | 3 | 1.3 | 3.6 |
+| reuna_trim | model_offset | 120 | 1.2 | 117.6 |
+| reuna_trim | ota1_gain | 3 | 1.0 | 2.9 |
+| reuna_trim | ota1_settle | 3 | 0.8 | 2.2 |
+| reuna_trim | ota2_ac | 3 | 0.4 | 1.3 |
+| reuna_trim | clkgen_tb | 3 | 0.2 | 0.6 |
+| reuna_trim | comp_tb | 23 | 0.2 | 4.3 |
+| reuna_trim | ota2_cm | 3 | 0.2 | 0.5 |
+| reuna_trim | cal_tb | 1 | 0.2 | 0.2 |
+| reuna_trim | bootsw_tb | 3 | 0.1 | 0.4 |
+| reuna_trim | bias_start | 6 | 0.0 | 0.1 |
+| reuna_trim | cal_reset | 1 | 0.0 | 0.0 |
+| reuna_trim | ota1_noise | 3 | 0.0 | 0.0 |
+| reuna_trim | tg_tb | 3 | 0.0 | 0.0 |
+
+The modulator's sign-off took 2364 s (39.4 minutes) of it, and the run used 312 minutes of CPU in all. No model_agree run stopped. The CI runs below ran on a machine that took 7.83 to 9.12 s a clock in `make speed`, with sdm_dc and sdm_cal still in CI. On such a machine the runs of this table would take about 2.6 to 3 times as long, about 95 to 115 minutes of CI against the plan's 95 (an estimate scaled by the CPU a clock, not a run), so the plan's budget for the slower machine is not shown met.
+
+The .ci/run on a fresh clone of commit 485b1d4, before the model rows (2026-12-21, 98 minutes on 8 cores with an empty HOME) had two runs outside CI beside it, the sine record and run D20 below. Both ran at the lowest priority, but for its first 10 minutes they still took a full core each, because they had been started in sessions of their own, and the kernel shares the CPU between sessions before it weighs priorities. sdm_track started 11 minutes into the run and took 85 minutes.
 
 | configuration | bench | runs | longest (min) | sum (min) |
 |---|---|---|---|---|
@@ -213,7 +240,7 @@ The .ci/run on a fresh clone of commit 485b1d4 (2026-12-21, 98 minutes on 8 core
 | reuna_trim | ota1_noise | 3 | 0.0 | 0.1 |
 | reuna_trim | tg_tb | 3 | 0.0 | 0.0 |
 
-The .ci/run on a fresh clone of commit 62580cb (2026-12-21, 93 minutes on 8 cores with an empty HOME, no other simulation on the machine) gave the table below. sdm_track started 9 minutes into the run, after the set-up, the layout and its extraction, and its 81 minutes set the end; the ota1 configuration ran beside the modulator's.
+The .ci/run on a fresh clone of commit 62580cb, before the model rows (2026-12-21, 93 minutes on 8 cores with an empty HOME, no other simulation on the machine) gave the table below. sdm_track started 9 minutes into the run, after the set-up, the layout and its extraction, and its 81 minutes set the end; the ota1 configuration ran beside the modulator's.
 
 | configuration | bench | runs | longest (min) | sum (min) |
 |---|---|---|---|---|
