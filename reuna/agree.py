@@ -28,6 +28,8 @@ def modulator_deck(vdiff, root, max_step=None):
     stop = TCLK + (LEAD_IN + COUNTED) * PERIOD
     step = f" 0 {max_step:g}" if max_step else ""
     # the decks' own surroundings, with the project's root written in
+    # The input is written as sdm_dc writes it (0.725, not 0.725000). ngspice reads the two as
+    # numbers one bit apart, which is enough to put the run on another trajectory.
     surroundings = (Path(root) / "benches" / "sdm_env.spice").read_text().replace("$ROOT", str(root))
     return f"""reuna-trim modulator at {vdiff:+.3f} V differential DC, {COUNTED} clocks
 .include {header}
