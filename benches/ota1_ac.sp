@@ -212,7 +212,7 @@ Ii4n9 0 g4n SIN(0 {-iamp} {959*f0} 1.75u)
 * The window is 16 clocks, an exact period of every tone and of the clock.
 * The clocked circuit folds the tones onto each other, so the figures depend on where the tones
 * start within the 16-clock period. They start at 1.75 us, which is 8 us less two such periods,
-* as in the earlier deck with its 10 us lead-in. A start at 2 us moved the phase margin by 0.5 degree.
+* as in the earlier deck with its 10 us warm-up. A start at 2 us moved the phase margin by 0.5 degree.
 * The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
 * fallback for the operating point. That is harmless, because the circuit then powers up
 * through the supply ramp before anything is measured.

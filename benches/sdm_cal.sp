@@ -14,7 +14,7 @@ Vt2 t2_s 0 {vddd*(floor(code/4)-2*floor(code/8))}
 Vt1 t1_s 0 {vddd*(floor(code/2)-2*floor(code/4))}
 Vt0 t0_s 0 {vddd*(code-2*floor(code/2))}
 
-* 8 clocks of lead-in for the common-mode loops, then 256 counted
+* 8 clocks of warm-up for the common-mode loops, then 256 counted
 .param first=8 counted=256
 .save v(d)
 * The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient

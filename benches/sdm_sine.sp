@@ -12,7 +12,7 @@ Vt2 t2_s 0 0
 Vt1 t1_s 0 0
 Vt0 t0_s 0 0
 
-* 64 clocks of lead-in, then 4096 recorded
+* 64 clocks of warm-up, then 4096 recorded
 .param first=64 counted=4096
 .save v(d)
 * The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient

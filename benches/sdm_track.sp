@@ -14,8 +14,8 @@ Vt2 t2_s 0 0
 Vt1 t1_s 0 0
 Vt0 t0_s 0 0
 
-* 8 clocks of lead-in, then two windows of 128
-* The lead-in covers the common-mode loops, which take about eight clocks after power-up at ss_cold.
+* 8 clocks of warm-up, then two windows of 128
+* The warm-up covers the common-mode loops, which take about eight clocks after power-up at ss_cold.
 .param first=8 counted=256
 .save v(d) v(vdda) v(vddd) i(vdda) i(vddd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 * The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient

@@ -115,11 +115,11 @@ One change to the plan came out of the first modulator runs. The six second-inte
      - No modulator deck loosens a tolerance, so no deck prints that figure yet (doc/simulation_time.md).
    * - signoff starts its runs in row order, so with the whole-modulator rows in the middle of the limits file the long runs began about 39 minutes in, and two waves of them plus the fault tail made 114 to 125 minutes on the slower machine.
      - serious
-     - The rows that run the whole modulator lead the locked limits file, and the plan budgets the schedule, not only the sum.
+     - The rows that run the whole modulator come first in the locked limits file, and the plan budgets the schedule, not only the sum.
      - CI's recorded time in the README beside the machine's CPU a clock, and the bench times in doc/simulation_time.md.
    * - The per-run figures were below what the slower machine measured. The model's block runs alone took 5.6 to 11 minutes a command, the offset deck 29 to 39 s before any code move, and the block benches 137 to 168 core-minutes.
      - serious
-     - One short transient per OTA for the model, the offset and the six bit weights in one transient, no block bench over 5 minutes, a lead-in no longer than the common-mode loops need. Parameter files made once a corner before the run are not used, because benches share no results.
+     - One short transient per OTA for the model, the offset and the six bit weights in one transient, no block bench over 5 minutes, a warm-up no longer than the common-mode loops need. Parameter files made once a corner before the run are not used, because benches share no results.
      - The measured time of each bench in doc/simulation_time.md.
    * - The 20 kHz tracking windows give 7.8 mV a count, so a gain error of 10 to 15 % or a 20 mV offset of the whole circuit passes them.
      - minor

@@ -9,7 +9,7 @@ from .ngspice import SimulationError, run_deck, signoff_files
 
 PERIOD = 195.3125e-9
 TCLK = 1.5e-6          # first clock edge, after the supply ramp
-LEAD_IN = 8            # clocks for both common-mode loops at ss_cold
+WARM_UP = 8            # clocks for both common-mode loops at ss_cold
 COUNTED = 256
 FULL_SCALE = 0.5       # differential peak, V
 TRIM_CODE = 32
@@ -25,7 +25,7 @@ def modulator_deck(vdiff, root, max_step=None):
     code = [(TRIM_CODE >> bit) & 1 for bit in range(5, -1, -1)]
     trim = "\n".join(f"Vt{5 - index} t{5 - index}_s 0 {'{vddd}' if level else 0}"
                       for index, level in enumerate(code))
-    stop = TCLK + (LEAD_IN + COUNTED) * PERIOD
+    stop = TCLK + (WARM_UP + COUNTED) * PERIOD
     step = f" 0 {max_step:g}" if max_step else ""
     # the decks' own surroundings, with the project's root written in
     # The input is written as sdm_dc writes it (0.725, not 0.725000). ngspice reads the two as
@@ -72,7 +72,7 @@ def transistor_ones(vdiff, folder, root):
         run_deck(folder, "sdm_agree_retry", modulator_deck(vdiff, root, RETRY_STEP), minutes=100)
     time, value = load_trace(Path(folder) / "d.txt")
     # each bit is read three quarters into its clock, after the latch has settled
-    start = TCLK + (LEAD_IN + 0.75) * PERIOD
+    start = TCLK + (WARM_UP + 0.75) * PERIOD
     vddd = float(os.environ.get("SIGNOFF_VDDD", "nan"))
     if not vddd > 0:
         raise SimulationError("SIGNOFF_VDDD is not set")
@@ -87,9 +87,9 @@ def model_ones(vdiff, folder):
     path = folder / "model.params"
     model.write_params(params, path)
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    bits = model.run_model(path, vdiff, LEAD_IN + COUNTED, seed, cal=0, trim=TRIM_CODE,
+    bits = model.run_model(path, vdiff, WARM_UP + COUNTED, seed, cal=0, trim=TRIM_CODE,
                            folder=folder / "model")
-    return int(bits[LEAD_IN:].sum())
+    return int(bits[WARM_UP:].sum())
 
 
 def main():

@@ -81,7 +81,7 @@ def main():
         record.write_text(
             "# Transistor sine record\n\n"
             "Rows are appended by scripts/sine_record.py (`make sine`): the modulator as the sign-off configuration builds it "
-            "at tt with -6 dBFS at 6.25 kHz, 64 clocks of lead-in and 4096 recorded, SNDR in 20 kHz with a "
+            "at tt with -6 dBFS at 6.25 kHz, 64 clocks of warm-up and 4096 recorded, SNDR in 20 kHz with a "
             "Hann window. Devices are noiseless in transient, so the figure holds quantization and distortion "
             "alone.\n\n"
             "| date | commit | SNDR | CPU | CPU a clock | wall |\n|---|---|---|---|---|---|\n")

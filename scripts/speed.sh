@@ -2,7 +2,7 @@
 set -euo pipefail
 
 base=${1:-b6031db}     # commit whose circuit is the base side
-clocks=${2:-40}        # clocks counted after its lead-in
+clocks=${2:-40}        # clocks counted after its warm-up
 maxstep=${3:-}         # maximum step added to the work side's .tran line, to try that change first
 root=$(pwd)
 out=$root/build/speed
@@ -70,10 +70,10 @@ EOF
   } > "$run/speed.sp"
 }
 
-# WINDOW, after the 1.5 us ramp and the deck's lead-in
+# WINDOW, after the 1.5 us ramp and the deck's warm-up
 period=195.3125e-9
 first=$(sed -n 's/^\.param first=\([0-9]*\).*/\1/p' benches/sdm_dc.sp)
-[ -n "$first" ] || { echo "speed: no lead-in (.param first=) in benches/sdm_dc.sp" >&2; exit 1; }
+[ -n "$first" ] || { echo "speed: no warm-up (.param first=) in benches/sdm_dc.sp" >&2; exit 1; }
 start=$(python3 -c "print(f'{1.5e-6 + $first * $period:.6e}')")
 write_deck base "$out/base"
 write_deck work "$root" "$maxstep"
@@ -127,7 +127,7 @@ def samples(side):
 
 
 base, work = window("base"), window("work")
-print(f"sdm_dc at tt, {clocks} clocks after its lead-in, figures a clock"
+print(f"sdm_dc at tt, {clocks} clocks after its warm-up, figures a clock"
       + (f", work side with a {sys.argv[5]} maximum step" if sys.argv[5] else ""))
 print("| side | CPU (s) | accepted points | rejected points | Newton iterations |")
 print("|---|---|---|---|---|")

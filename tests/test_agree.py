@@ -56,7 +56,7 @@ def fake_files(monkeypatch, tmp_path):
 
 
 def high_trace(folder):
-    stop = agree.TCLK + (agree.LEAD_IN + agree.COUNTED + 1) * agree.PERIOD
+    stop = agree.TCLK + (agree.WARM_UP + agree.COUNTED + 1) * agree.PERIOD
     lines = [f"{index * agree.PERIOD / 8:.6e} 1.2" for index in range(int(stop / agree.PERIOD * 8))]
     (folder / "d.txt").write_text("\n".join(lines) + "\n")
 

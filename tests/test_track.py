@@ -79,7 +79,7 @@ def test_sine_waits_for_its_start():
     assert values == pytest.approx([0.0, 0.0, 0.5])
 
 
-# the 20 kHz bench: 8 clocks of lead-in, phase 0 in clock 6, two windows of 128
+# the 20 kHz bench: 8 clocks of warm-up, phase 0 in clock 6, two windows of 128
 TRACK_20K = ["--period", "195.3125e-9", "--start", str(8.75 * PERIOD), "--count", "128", "--count", "128",
              "--threshold", "0.6", "--tone", "20e3", "--sine-start", str(6 * PERIOD), "--lag", "2.25"]
 

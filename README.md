@@ -73,7 +73,7 @@ Figures from runs outside CI, each recorded in doc/ with the command that made i
 | each block's shortest bench at the crossings (`make crossings`) | every row met | doc/crossings.md |
 | first-integrator offset before trim, 40 mismatch samples a corner (`make offset`) | largest 1.46 mV, sigma 0.36 to 0.43 mV, against a trim range of 23 mV or more | doc/mismatch.md |
 | residual offset at -40 C and 85 C after calibration at 27 C, 4 samples (`make drift`) | at most 0.32 and 0.40 mV, within 0.051 mV of the 27 C residual | doc/mismatch.md |
-| sdm_dc at ff_hot (`make convert CORNER=ff_hot`, 24 clocks of lead-in then) | 192 ones, 0 counts of error, 0.790 mW | doc/simulation_time.md |
+| sdm_dc at ff_hot (`make convert CORNER=ff_hot`, 24 clocks of warm-up then) | 192 ones, 0 counts of error, 0.790 mW | doc/simulation_time.md |
 | sdm_dc at tt against commit b6031db, side by side (`make speed`) | 2.99 s of CPU a clock here, 1.02 of b6031db's in the same run, 1.00 of its Newton iterations | doc/simulation_time.md |
 
 ## Running it

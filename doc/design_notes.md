@@ -36,7 +36,7 @@ Failures met while designing, each with its cause and fix. Figures come from sch
 
 - **Gain was only 41 dB in the first cut.** The NMOS sinks (L = 1 um at 0.3 V Vds) and cascodes (L = 0.5 um) set a low output resistance, and 47 fF CMFB refresh capacitors loaded each output like a 4.2 Mohm resistor. Fix: sinks at L = 2 um, cascodes at L = 1 um, refresh capacitors of 30 fF, input pair at W = 10 um. Gain is now 45 to 46.5 dB (open-loop ramp with the CMFB clocked).
 - **The first gain measurement was wrong.** A closed-loop ramp sampled at arbitrary clock phases read 25 to 40 dB because samples landed on switching edges. Fix: an open-loop slow ramp sampled in the non-overlap gap.
-- **Voltage injection reads phase margin about 1 degree high.** The gate capacitance is about 2 % of the network capacitance, which adds phase lead at the top tones. Kept, because the error is small against the margin.
+- **Voltage injection reads phase margin about 1 degree high.** The gate capacitance is about 2 % of the network capacitance, which advances the phase at the top tones. Kept, because the error is small against the margin.
 
 - **With the real bias, ota2 lost 8 dB of gain and most of its low-side swing at ff_hot.** The NMOS cascode gate sits at VBN plus the bias current times R1, and the constant-gm bias doubles that drop from ss_cold to ff_hot (0.22 to 0.46 V), leaving the cascode 0.14 V at ff_hot (37 dB at mid-scale, range 0.52 to 0.67 V). Fix: R1 from 63 to 34 kohm, which gives 43.8 to 45.5 dB over 0.47 to 0.73 V at every corner.
 
@@ -102,11 +102,11 @@ The model (model/sdm_model.sv, reuna/model.py), the calibration logic (rtl/cal_c
 - **Relative paths broke the offset deck's includes** when the bench ran from signoff's run folder. Fix: every path is resolved against the project root before it is written into the deck.
 - **At ss_cold the first integrator's output crept for several clocks after start-up**, which read as an offset. Fix: the offset deck reads y1 from clock 8.
 - **Codes 31 and 32 can come out as a near tie** in the neighbour step, where both give the same count within one. Both lie within half a step of the offset, so either is right; cal_tb's range cases accept either code of a tie.
-- **ota1_ac's phase margin depended on where its tone started** (by up to 2 degrees with a 0.5 ns maximum step). Fix: the tone starts at 1.75 us, after the lead-in, and the maximum step stays 0.25 ns.
+- **ota1_ac's phase margin depended on where its tone started** (by up to 2 degrees with a 0.5 ns maximum step). Fix: the tone starts at 1.75 us, after the warm-up, and the maximum step stays 0.25 ns.
 - **ota1_gain rang at power-up** when the step came before the supplies settled. Fix: the step comes after the supply is up.
-- **ota1_settle at code 63 moved with the lead-in** once the lead-in was shortened; the figure is the worst of codes 0, 32 and 63 and moved by under 0.1 ns (not a fault).
+- **ota1_settle at code 63 moved with the warm-up** once the warm-up was shortened; the figure is the worst of codes 0, 32 and 63 and moved by under 0.1 ns (not a fault).
 - **clkgen_tb could not count SIN pulses against CAL** until v(cal) was saved. Fix: the deck saves it.
-- **model_agree's transistor run stopped at ff_hot and +0.25 V** with "timestep too small" at 32.6555 us (about clock 159, 3.2 ns after CLK falls, ngspice naming node vrefp), while sdm_dc, the same circuit at the same input and corner, ran all its 280 clocks (192 ones, `signoff sim signoff/long/convert.toml sdm_dc --corner ff_hot`, 2026-12-21). The stop came at the same instant with ngspice's own start-up file or signoff's, with KLU, with a lead-in of 12 clocks and with the cells in sdm_dc's order. The two decks already differed in their first solution at t = 0, in the eighth digit, and taking one change at a time from one deck to the other traced that to the input sources: the command wrote 0.725000 where sdm_dc writes 0.725. ngspice reads the two strings as numbers that differ in the last bit, and that is enough to put the run on another trajectory. At ff_hot, -0.25 V and 0 V ran through (64 and 128 ones). With the fix all nine runs ran through without a stop, in a run of their own and in the CI run of commit d6ee476. Fix: the command writes its sources as sdm_dc does, so that at +0.25 V it makes the run that sdm_dc makes. Its cells also come in sdm_dc's order, which alone did not move the stop. A run that still stops is made once more with a 0.5 ns maximum step, half the deck's, and the command prints how many runs stopped (stops). A second stop fails the command. The cause of the stop itself is the one traced in the notes on simulation time: a rejected step that restarts from an overflowed iterate.
+- **model_agree's transistor run stopped at ff_hot and +0.25 V** with "timestep too small" at 32.6555 us (about clock 159, 3.2 ns after CLK falls, ngspice naming node vrefp), while sdm_dc, the same circuit at the same input and corner, ran all its 280 clocks (192 ones, `signoff sim signoff/long/convert.toml sdm_dc --corner ff_hot`, 2026-12-21). The stop came at the same instant with ngspice's own start-up file or signoff's, with KLU, with a warm-up of 12 clocks and with the cells in sdm_dc's order. The two decks already differed in their first solution at t = 0, in the eighth digit, and taking one change at a time from one deck to the other traced that to the input sources: the command wrote 0.725000 where sdm_dc writes 0.725. ngspice reads the two strings as numbers that differ in the last bit, and that is enough to put the run on another trajectory. At ff_hot, -0.25 V and 0 V ran through (64 and 128 ones). With the fix all nine runs ran through without a stop, in a run of their own and in the CI run of commit d6ee476. Fix: the command writes its sources as sdm_dc does, so that at +0.25 V it makes the run that sdm_dc makes. Its cells also come in sdm_dc's order, which alone did not move the stop. A run that still stops is made once more with a 0.5 ns maximum step, half the deck's, and the command prints how many runs stopped (stops). A second stop fails the command. The cause of the stop itself is the one traced in the notes on simulation time: a rejected step that restarts from an overflowed iterate.
 - **`make speed` could not build a base side with ota1 drawn**, because it included build/sim/ota1.spice, which the Makefile no longer writes. Fix: scripts/speed.sh runs `make extracted` in any base whose Makefile has that target.
 - **The transmission-gate CAL switches were measured and not kept.** A gate of 4 um / 0.5 um NMOS and 8 um / 0.5 um PMOS in place of each bootstrapped CAL switch of Cs1, with one inverter added in clkgen for the complement of SCAL, settles Cs1 to VCM in 13.3 time constants at ss_cold (0.72 uV, 11.3 time constants with VCM 50 mV high) and removes 18 of the modulator's 293 MOSFETs. Side by side with `bash scripts/speed.sh 302c1d9 40` it gave 556 accepted and 166 rejected points and 2343 Newton iterations a clock on both sides, and 0.98 of the CPU. The time points come from the switching edges, and the CAL switches do not switch while CAL is low, so the lever saves nothing in the modulator runs. It was not taken, because it would add a clkgen port and move every trajectory for no gain in time.
 
@@ -117,7 +117,7 @@ Each copy below is a patch in tests/faults/ applied to a copy of the project, ru
 | copy | run | result | caught |
 |---|---|---|---|
 | cal_ctrl_keeps_wrong_half (a search step keeps the wrong half) | cal_tb, and in CI as a planted fault of row cal_bench | 12 failures | yes |
-| sdm_cd2_open (Cd2 left out of the second integrator) | sdm_track at tt cut to the lead-in and 64 clocks | y1 swings 1.289 V and y2 1.122 V against 0.55 and 0.2 V | yes, by y1_swing and y2_swing |
+| sdm_cd2_open (Cd2 left out of the second integrator) | sdm_track at tt cut to the warm-up and 64 clocks | y1 swings 1.289 V and y2 1.122 V against 0.55 and 0.2 V | yes, by y1_swing and y2_swing |
 | clkgen_sin_ignores_cal (SIN follows P1D with CAL high) | clkgen_tb at tt | 6 SIN pulses with CAL high | yes, by sin_pulses_cal_high |
 | clkgen_sin_ignores_cal | model_offset at tt | y1 leaves its linear range and the command fails | yes, the row gets no figure |
 | trim outputs crossed (a copy changed by hand, no patch kept) | model_offset at tt | 24.16 mV after calibration | yes, by offset_after_cal |

@@ -4,7 +4,7 @@ The transistor modulator holds about 290 PSP103 transistors, evaluated through O
 
 ## Measurement
 
-`make speed` runs scripts/speed.sh. It takes the circuit of commit b6031db from git into build/speed/base, writes the sdm_dc deck at tt for that circuit and for the work tree, each with the header that signoff writes and with its own cells, sources and solver settings, and starts both ngspice runs at the same time. Each run goes through the supply ramp and the work tree's lead-in (24 clocks until the third round, 8 since), then 40 counted clocks, and ngspice's rusage is read at both ends of those 40 clocks. The script also prints how many of the 40 bits differ and the largest difference of y1 at the end of phase 2. A third argument (for example `scripts/speed.sh b6031db 40 20n`) adds a maximum step to the work side's .tran line, so that a deck change can be measured before it is made.
+`make speed` runs scripts/speed.sh. It takes the circuit of commit b6031db from git into build/speed/base, writes the sdm_dc deck at tt for that circuit and for the work tree, each with the header that signoff writes and with its own cells, sources and solver settings, and starts both ngspice runs at the same time. Each run goes through the supply ramp and the work tree's warm-up (24 clocks until the third round, 8 since), then 40 counted clocks, and ngspice's rusage is read at both ends of those 40 clocks. The script also prints how many of the 40 bits differ and the largest difference of y1 at the end of phase 2. A third argument (for example `scripts/speed.sh b6031db 40 20n`) adds a maximum step to the work side's .tran line, so that a deck change can be measured before it is made.
 
 ## Side by side
 
@@ -44,7 +44,7 @@ The whole sdm_dc deck at tt (`signoff sim`, 280 clocks after the ramp, ota1's fo
 
 In b6031db a clock takes 547 accepted and 164 rejected time points and 2354 Newton iterations. About 170 accepted points fall in the 5 ns after each clock edge, where the clock generator, the comparator and the bootstrapped switches switch one after another, and about 190 come from the 1 ns maximum step in between. Listing the nodes that limit the step in each 0.25 ns after an edge (all nodes saved over three clocks, largest third difference) shows the internal gate nodes of the switching transistors, the stack nodes of the NOR gates, the CAL keeper's stack node (the shortest step, 3.5 ps) and the bootstrap nodes.
 
-A profile of sdm_dc at tt (`perf record` on ngspice over the whole run of the supply ramp, the 24-clock lead-in and 8 counted clocks, commit 2bfa719, 2026-12-21) puts 58.5 % of the CPU in the kit's PSP103 library (51.2 % in its evaluation, 5.5 % loading the Jacobian, 1.7 % the right-hand side) and 16.7 % in libm's pow, log and exp, which the same evaluation calls, so about 75 % is device evaluation. ngspice itself (matrix factorisation and solution, and the loading of the other elements) takes 21.5 %, the resistor library 0.6 %. A Newton iteration of the whole circuit costs about 3.5 ms.
+A profile of sdm_dc at tt (`perf record` on ngspice over the whole run of the supply ramp, the 24-clock warm-up and 8 counted clocks, commit 2bfa719, 2026-12-21) puts 58.5 % of the CPU in the kit's PSP103 library (51.2 % in its evaluation, 5.5 % loading the Jacobian, 1.7 % the right-hand side) and 16.7 % in libm's pow, log and exp, which the same evaluation calls, so about 75 % is device evaluation. ngspice itself (matrix factorisation and solution, and the loading of the other elements) takes 21.5 %, the resistor library 0.6 %. A Newton iteration of the whole circuit costs about 3.5 ms.
 
 A Newton trace over two clocks of the same deck (scripts/newton_trace.c, from 8.14 us) holds 1471 tries of a time point and 4785 iterations. 318 tries took 2 iterations, 582 took 3, 482 took 4 and 89 took 5 to 10, and none ran into the iteration limit. 338 tries (23 %) were followed by a shorter try at an earlier time, so the truncation test rejected them after Newton had converged, and they hold 1362 of the iterations (28 %). The cost is therefore the number of time points, each near the two or three iterations that Newton needs at least, and the rejected points are a quarter of it.
 
@@ -52,7 +52,7 @@ Merging edges in time does not save much, because the step control resolves ever
 
 ## What was tried
 
-Every run below is sdm_dc at tt, 40 clocks after the deck's lead-in, with the tolerances of the decks (reltol 1e-4, gear, itl4 100, vntol 10 uV, abstol 10 pA) and a 1 ns maximum step unless the row says otherwise. Bits and y1 are compared with the row named in the last column, and y1 is the largest difference at the end of phase 2 over the 40 clocks. The machine was fully loaded, so CPU seconds are left out.
+Every run below is sdm_dc at tt, 40 clocks after the deck's warm-up, with the tolerances of the decks (reltol 1e-4, gear, itl4 100, vntol 10 uV, abstol 10 pA) and a 1 ns maximum step unless the row says otherwise. Bits and y1 are compared with the row named in the last column, and y1 is the largest difference at the end of phase 2 over the 40 clocks. The machine was fully loaded, so CPU seconds are left out.
 
 | run | circuit | change | accepted | rejected | Newton iterations | against | bits | y1 (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The y1 difference grows steadily over the run, by about 1 uV a clock at trtol 30
 
 Runs 15 to 19 ran together on 2026-12-21 (with one more modulator run beside them on the eight cores) and took 10.09, 9.47, 8.75, 8.91 and 5.54 s of CPU a clock. KLU changes only the linear solver, so it gives 0.94 of the CPU with the same time points and iterations, and runs 17 to 19 give 0.87, 0.88 and 0.55. Run 19 is the setting of D7 below with KLU.
 
-At ss_cold, b6031db took 538 accepted and 165 rejected points and 2320 iterations a clock (4 clocks after a 16-clock lead-in), and the circuit of run 6 with trtol 30 and a 20 ns step took 232, 92 and 1315 over 40 clocks.
+At ss_cold, b6031db took 538 accepted and 165 rejected points and 2320 iterations a clock (4 clocks after a 16-clock warm-up), and the circuit of run 6 with trtol 30 and a 20 ns step took 232, 92 and 1315 over 40 clocks.
 
 ## What was kept
 
@@ -103,7 +103,7 @@ The solver settings and the 1 ns maximum step stay as they were, so the half of 
 
 ## Cause of the stops
 
-The runs below are sdm_dc with the deck's tolerances and ota1's folded extraction, on the circuit of commit bf28cca at tt unless the row says otherwise, written as `make speed` writes its work side (24 clocks of lead-in, the run paused there and resumed) and run on 2026-12-21. ngspice solves these decks with its Sparse solver (the log says so; the decks name no solver).
+The runs below are sdm_dc with the deck's tolerances and ota1's folded extraction, on the circuit of commit bf28cca at tt unless the row says otherwise, written as `make speed` writes its work side (24 clocks of warm-up, the run paused there and resumed) and run on 2026-12-21. ngspice solves these decks with its Sparse solver (the log says so; the decks name no solver).
 
 With `.option trtol=30` and a 20 ns maximum step the run stopped after 30.5 clocks, at 7.46066 us, 3.6 ns after the clock began to fall. We ran it again with scripts/newton_trace.c in place of the kit's PSP103 library. That wrapper passes every call on to the kit's library and, from a given time on, writes the solution vector at the start of every Newton iteration; the run gave the same stop at the same instant. scripts/newton_trace.py prints what was tried after the last accepted point:
 
@@ -144,7 +144,7 @@ Two more stops were traced on a variant of clkgen (below) and show the same mech
 | D20 | 2bfa719 | as D18, the whole sdm_track deck | tt | 525 | yes, in the phase after a falling CLK edge | | | |
 | D21 | 2bfa719 | KLU alone (run 16), the whole sdm_track deck | tt | 536 | no | | the same ones in both windows (169 and 88) as the CI run of 485b1d4 | |
 
-Iterations a clock are taken over the clocks after the deck's lead-in; b6031db took 2354 in the same way (run 1 above). The bits compare the first 99 counted clocks with D0 (D16 and D17 with D12), and y1 is the largest difference at the end of phase 2 over the first 40 of them. D18 to D21 ran on 2026-12-21 with the decks of the work tree changed and not committed, D19 to D21 through `signoff sim signoff/reuna_trim.toml BENCH --corner CORNER`.
+Iterations a clock are taken over the clocks after the deck's warm-up; b6031db took 2354 in the same way (run 1 above). The bits compare the first 99 counted clocks with D0 (D16 and D17 with D12), and y1 is the largest difference at the end of phase 2 over the first 40 of them. D18 to D21 ran on 2026-12-21 with the decks of the work tree changed and not committed, D19 to D21 through `signoff sim signoff/reuna_trim.toml BENCH --corner CORNER`.
 
 The squared delay is a variant of clkgen that we tried as a cure: the delay's second inverters (F1, F2) at minimum length, so that the slow ramp reaches the phase gates as a sharp edge, and the first ones at L = 3.2 um to keep the non-overlap (1.77, 1.85 and 1.63 ns at tt, ss_cold and ff_hot from clkgen_tb). It did not stop the stops (D13, D15) and took 7 % more iterations at the deck's settings (D12), so it was not kept.
 
@@ -156,7 +156,7 @@ What follows:
 
 ## The runs of the model rows
 
-CI no longer runs sdm_dc or sdm_cal. The whole modulator runs in CI ten times: model_agree at -0.25, 0 and +0.25 V at each corner (the lead-in and 256 clocks, then the model) and sdm_track at tt (a -6 dBFS 20 kHz sine, the lead-in and two 128-clock windows). Both use 8 clocks of lead-in, which covers the common-mode loops at ss_cold. `make convert` keeps sdm_dc outside CI (signoff/long/convert.toml). The CAL path is held by clkgen_tb's two counting rows at every corner and by model_offset's transient of the first integrator.
+CI no longer runs sdm_dc or sdm_cal. The whole modulator runs in CI ten times: model_agree at -0.25, 0 and +0.25 V at each corner (the warm-up and 256 clocks, then the model) and sdm_track at tt (a -6 dBFS 20 kHz sine, the warm-up and two 128-clock windows). Both use 8 clocks of warm-up, which covers the common-mode loops at ss_cold. `make convert` keeps sdm_dc outside CI (signoff/long/convert.toml). The CAL path is held by clkgen_tb's two counting rows at every corner and by model_offset's transient of the first integrator.
 
 sdm_track at tt took 868 s of CPU for its 264 clocks after the supply ramp (3.3 s a clock) and 14.7 minutes of wall time (`signoff sim signoff/reuna_trim.toml sdm_track --corner tt`, 2026-12-21). model_agree took 16.4 minutes a run at ff_hot, three at once beside four offset runs. A model_offset sample took 50 to 53 s of CPU, and model_sndr 2.2 minutes a corner, 32 s of it in its block runs.
 
@@ -169,13 +169,13 @@ The block benches lost what came before their measurement, and what they measure
 | ota1_gain | 8.0 | 1.0 / 0.9 / 0.9 | 70.72 / 71.9 / 69.0 dB | 70.73 / 71.93 / 68.96 dB |
 | trim_sweep | 5.9 | 2.0 / 1.3 / 1.6 | 24.1 / 23.3 / 24.5 mV | 24.12 / 23.32 / 24.47 mV |
 
-ota1_ac starts its injected tones after the lead-in at 1.75 us and keeps its 0.25 ns maximum step, because a 0.5 ns step moved the phase by 2 degrees. ota1_gain steps its input once the supplies are up, where an earlier step rang through the power-up.
+ota1_ac starts its injected tones after the warm-up at 1.75 us and keeps its 0.25 ns maximum step, because a 0.5 ns step moved the phase by 2 degrees. ota1_gain steps its input once the supplies are up, where an earlier step rang through the power-up.
 
 KLU is not in the modulator decks. The condition for it is a whole record at each corner with the same counts, and only one such record exists (sdm_track at tt, D21 below), so the decks stay on ngspice's Sparse solver. No modulator deck loosens a tolerance, so none prints the count of bits that disagree with the sign of y2 at the strobe.
 
-`make convert CORNER=ff_hot` (sdm_dc with its 24-clock lead-in of then, 2026-12-21) gave 192 ones and 0.790 mW in 14.8 minutes. model_agree writes its own deck, and at ff_hot and +0.25 V its first version stopped with "timestep too small" at 32.66 us. The stop followed the last digit of the input's text, as the design notes tell, and the command now writes its sources as sdm_dc does. A run that still stops is made once more with a 0.5 ns maximum step, and the command prints the count as stops.
+`make convert CORNER=ff_hot` (sdm_dc with its 24-clock warm-up of then, 2026-12-21) gave 192 ones and 0.790 mW in 14.8 minutes. model_agree writes its own deck, and at ff_hot and +0.25 V its first version stopped with "timestep too small" at 32.66 us. The stop followed the last digit of the input's text, as the design notes tell, and the command now writes its sources as sdm_dc does. A run that still stops is made once more with a 0.5 ns maximum step, and the command prints the count as stops.
 
-`make speed` on the machine of the third round's CI (8 cores, AMD EPYC, 2026-12-22, commit 302c1d9 with the changes of this round, the machine otherwise idle), with both sides now counting from the work tree's 8-clock lead-in:
+`make speed` on the machine of the third round's CI (8 cores, AMD EPYC, 2026-12-22, commit 302c1d9 with the changes of this round, the machine otherwise idle), with both sides now counting from the work tree's 8-clock warm-up:
 
 | side | CPU (s) | accepted points | rejected points | Newton iterations |
 |---|---|---|---|---|
@@ -191,7 +191,7 @@ The lever on the device count was measured and not taken. Transmission gates in 
 
 The tables give wall minutes, from each run's deck or command to the end of its log, made by `python3 scripts/bench_times.py build/signoff/reuna_trim build/signoff/ota1` in the clone of each CI run. The whole-modulator runs set CI's time.
 
-The .ci/run on a fresh clone of commit d6ee476 (2026-12-22, 39 minutes on 8 cores, AMD EPYC, with an empty HOME and no other run on the machine, CPU a clock 2.99 s in `make speed`) gave the table below. The nine model_agree runs and sdm_track start first, because their rows lead the limits file, and the 120 model_offset samples and the block benches fill the cores around them. The ota1 configuration ran beside the modulator's.
+The .ci/run on a fresh clone of commit d6ee476 (2026-12-22, 39 minutes on 8 cores, AMD EPYC, with an empty HOME and no other run on the machine, CPU a clock 2.99 s in `make speed`) gave the table below. The nine model_agree runs and sdm_track start first, because their rows come first in the limits file, and the 120 model_offset samples and the block benches fill the cores around them. The ota1 configuration ran beside the modulator's.
 
 | configuration | bench | runs | longest (min) | sum (min) |
 |---|---|---|---|---|
