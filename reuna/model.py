@@ -14,11 +14,11 @@ from pathlib import Path
 
 import numpy as np
 
+from .ngspice import SimulationError, signoff_files, write_spiceinit
 from .spectrum import bits_to_levels, sndr_db
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = [ROOT / "model" / "sdm_model.sv", ROOT / "model" / "sdm_model_tb.sv"]
-KIT_SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 CLOCK_HZ = 5.12e6
 BAND_HZ = 20e3
@@ -95,17 +95,6 @@ def check_figures(name, figures, wanted):
     return {key: figures[key] for key in wanted}
 
 
-def signoff_files():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run as a signoff command bench)")
-    for path in (header, netlist):
-        if not Path(path).is_file():
-            raise ModelError(f"{path} does not exist")
-    return header, netlist
-
-
 def run_deck(folder, name, deck, wanted):
     """Run one bench deck with the corner's header and cells, and return its figures."""
     header, netlist = signoff_files()
@@ -114,10 +103,8 @@ def run_deck(folder, name, deck, wanted):
     path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(text) + "\n")
 
-    # The kit's .spiceinit finds the OSDI models through $PDK.
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                            timeout=600)
     log = result.stdout + result.stderr
     (Path(folder) / f"{name}.log").write_text(log)
     if result.returncode != 0:
@@ -131,10 +118,7 @@ def run_deck(folder, name, deck, wanted):
 def prepare_folder(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if not KIT_SPICEINIT.is_file():
-        raise ModelError(f"{KIT_SPICEINIT} does not exist")
-    text = KIT_SPICEINIT.read_text()
-    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    write_spiceinit(folder)
     return folder
 
 
@@ -416,7 +400,7 @@ def main(argv=None):
             write_params(params, Path(folder) / "model_params.txt")
             for name in NAMES:
                 print(f"{name} = {params[name]:.6e}")
-    except (ModelError, ValueError, OSError, subprocess.SubprocessError) as error:
+    except (ModelError, SimulationError, ValueError, OSError, subprocess.SubprocessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
