@@ -27,7 +27,7 @@ The calibration logic (rtl/cal_ctrl.sv) runs from CLK and an active-low reset. A
 
 ## Results
 
-The figures come from the CI sign-off run of 2026-12-22 (.ci/run in a fresh clone of commit d6ee476 with an empty HOME, 39 minutes on 8 cores, no other run on the machine). ota1 is drawn, so every bench and the modulator simulate its extracted layout (Magic, capacitance only, fingers folded back into one instance each). The other blocks are schematics with their estimated wire loads, every block biased from the bias cell. The model's figures come from model/sdm_model.sv with every parameter taken from block runs of the same command at the same corner. Rows marked pending are on signoff/pending.
+The figures come from the CI sign-off run of 2026-12-22 (.ci/run in a fresh clone of commit a48b53c with an empty HOME, 37 minutes on 8 cores, no other run on the machine). The CI run of commit d6ee476 the same night gave the same figures in 39 minutes. ota1 is drawn, so every bench and the modulator simulate its extracted layout (Magic, capacitance only, fingers folded back into one instance each). The other blocks are schematics with their estimated wire loads, every block biased from the bias cell. The model's figures come from model/sdm_model.sv with every parameter taken from block runs of the same command at the same corner. Rows marked pending are on signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The figures come from the CI sign-off run of 2026-12-22 (.ci/run in a fresh clon
 
 The model's largest stable input lies at -0.5 dBFS at every corner: the level sweep keeps its SNDR within 20 dB of the peak with y2 unclipped up to there (model_sndr). ota1's layout is 118.0 um by 156.3 um, 18433 um2 (`signoff run signoff/ota1.toml`, which also signs off its DRC, LVS and extracted settling at all three corners, SIGNOFF PASS in the same CI run).
 
-CI took 39 minutes on this machine (8 cores, AMD EPYC), whose CPU a clock is 2.99 s on sdm_dc at tt (`make speed`, CPU a clock of the work tree over 40 clocks). Earlier CI runs on slower machines took 82 to 103 minutes with sdm_dc and sdm_cal in CI. The time of every bench is in doc/simulation_time.md.
+CI took 37 minutes on this machine (8 cores, AMD EPYC; 39 minutes in the run of d6ee476), whose CPU a clock is 2.99 s on sdm_dc at tt (`make speed`, CPU a clock of the work tree over 40 clocks). Earlier CI runs on slower machines took 82 to 103 minutes with sdm_dc and sdm_cal in CI. The time of every bench is in doc/simulation_time.md.
 
 Figures from runs outside CI, each recorded in doc/ with the command that made it:
 

@@ -216,7 +216,7 @@ The .ci/run on a fresh clone of commit d6ee476 (2026-12-22, 39 minutes on 8 core
 | reuna_trim | ota1_noise | 3 | 0.0 | 0.0 |
 | reuna_trim | tg_tb | 3 | 0.0 | 0.0 |
 
-The modulator's sign-off took 2364 s (39.4 minutes) of it, and the run used 312 minutes of CPU in all. No model_agree run stopped. The CI runs below ran on a machine that took 7.83 to 9.12 s a clock in `make speed`, with sdm_dc and sdm_cal still in CI. On such a machine the runs of this table would take about 2.6 to 3 times as long, about 95 to 115 minutes of CI against the plan's 95 (an estimate scaled by the CPU a clock, not a run), so the plan's budget for the slower machine is not shown met.
+The modulator's sign-off took 2364 s (39.4 minutes) of it, and the run used 312 minutes of CPU in all. The .ci/run of commit a48b53c, whose model block runs take signoff's ngspice start-up file, took 37 minutes with the same figures, model_agree 15.6 minutes at the longest and sdm_track 15.1. No model_agree run stopped. The CI runs below ran on a machine that took 7.83 to 9.12 s a clock in `make speed`, with sdm_dc and sdm_cal still in CI. On such a machine the runs of this table would take about 2.6 to 3 times as long, about 95 to 115 minutes of CI against the plan's 95 (an estimate scaled by the CPU a clock, not a run), so the plan's budget for the slower machine is not shown met.
 
 The .ci/run on a fresh clone of commit 485b1d4, before the model rows (2026-12-21, 98 minutes on 8 cores with an empty HOME) had two runs outside CI beside it, the sine record and run D20 below. Both ran at the lowest priority, but for its first 10 minutes they still took a full core each, because they had been started in sessions of their own, and the kernel shares the CPU between sessions before it weighs priorities. sdm_track started 11 minutes into the run and took 85 minutes.
 
