@@ -6,7 +6,7 @@ LVS := $(CELLS:%=build/lvs/%.spice)
 # ota1 is simulated from its extracted layout (make extracted), so it has no wire-load netlist
 SIM := $(filter-out build/sim/ota1.spice,$(CELLS:%=build/sim/%.spice))
 
-.PHONY: all netlists setup test check convert sine crossings offset drift clean
+.PHONY: all netlists setup test check convert sine sine-split flow crossings offset drift clean
 all: netlists
 
 netlists: $(LVS) $(SIM)
@@ -46,12 +46,22 @@ check: setup
 # The transistor modulator converting +0.25 V at one corner (CORNER=tt unless given), or with
 # CAL high at trim codes 0 and 63 (BENCH=sdm_cal)
 convert: setup netlists extracted
-	signoff sim signoff/long/convert.toml $(or $(BENCH),sdm_dc) --corner $(or $(CORNER),tt)
+	signoff sim signoff/long/convert.toml $(or $(BENCH),sdm_dc) --corner $(or $(CORNER),tt) \
+	  --out build/convert/$(or $(BENCH),sdm_dc)_$(or $(CORNER),tt)
 
 # LONG RUNS, outside CI, results recorded in doc/
-# The transistor sine record at tt, hours of CPU
+# The transistor sine record at tt, hours of CPU. A stopped run goes on from its last
+# checkpoint (build/sine_state) when started again.
 sine: setup netlists extracted
 	$(PYTHON) scripts/sine_record.py
+
+# The calibration logic through the kit's OpenROAD flow, into build/cal_flow
+flow: setup
+	$(PYTHON) -m reuna.cal_flow
+
+# 64 clocks run whole and as two segments, to show that a restart keeps the bits
+sine-split: setup netlists extracted
+	signoff sim signoff/long/sine.toml sine_split --corner tt --out build/sine_split -j 1
 
 # Each block's shortest bench at the corner crossings
 crossings: setup netlists extracted

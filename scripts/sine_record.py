@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Run the 4096-clock transistor sine record at tt and write its record and spectrum into doc/."""
+"""Run or resume the 4096-clock transistor sine record at tt, then write its row and spectrum into doc/."""
 
 import csv
 import datetime
-import resource
+import os
+import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -14,19 +14,33 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from reuna.bitstream import load_trace, sample_bits  # noqa: E402
 from reuna.spectrum import bits_to_levels, power_spectrum  # noqa: E402
 
 OUT = ROOT / "build" / "sine"
+STATE = ROOT / "build" / "sine_state"
 RUN = OUT / "spec" / "sdm_sine" / "tt"
 PERIOD = 195.3125e-9
-FIRST_READ = 1.414648e-05
 COUNT = 4096
+CLOCKS = COUNT + 64
 TONE = 6250.0
+FIGURES = {
+    "cpu": re.compile(r"Transient analysis time\s*=\s*([0-9.eE+-]+)"),
+    "iterations": re.compile(r"Transient iterations\s*=\s*([0-9.eE+-]+)"),
+    "accepted": re.compile(r"Accepted timepoints\s*=\s*([0-9.eE+-]+)"),
+}
 
 
 def git(*args):
     return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+
+
+def machine():
+    model = "unknown CPU"
+    for line in Path("/proc/cpuinfo").read_text().splitlines():
+        if line.startswith("model name"):
+            model = line.split(":", 1)[1].strip()
+            break
+    return f"{model}, {os.cpu_count()} cores"
 
 
 def sndr_of_run():
@@ -34,7 +48,23 @@ def sndr_of_run():
         for row in csv.DictReader(handle):
             if row["row"] == "sine_sndr":
                 return float(row["value"])
-    return None
+    raise RuntimeError("the run printed no sine_sndr")
+
+
+def segment_totals():
+    """CPU, time points and Newton iterations summed over the segments' ngspice logs."""
+    totals = dict.fromkeys(FIGURES, 0.0)
+    logs = sorted(STATE.glob("segment*/segment.log"))
+    if len(logs) != COUNT // 256:
+        raise RuntimeError(f"{len(logs)} segment logs under {STATE}, not {COUNT // 256}")
+    for log in logs:
+        text = log.read_text()
+        for name, pattern in FIGURES.items():
+            found = pattern.findall(text)
+            if not found:
+                raise RuntimeError(f"{log}: no {name}")
+            totals[name] += float(found[-1])
+    return totals
 
 
 def plot_spectrum(path):
@@ -43,8 +73,9 @@ def plot_spectrum(path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    time_axis, value = load_trace(RUN / "d.txt")
-    bits = sample_bits(time_axis, value, FIRST_READ, PERIOD, COUNT, 0.5)
+    bits = np.loadtxt(RUN / "bits.txt")
+    if len(bits) != COUNT:
+        raise RuntimeError(f"{RUN / 'bits.txt'} holds {len(bits)} bits, not {COUNT}")
     spectrum = power_spectrum(bits_to_levels(bits))
     spectrum /= spectrum.max()
     frequency = np.arange(len(spectrum)) / (COUNT * PERIOD)
@@ -53,8 +84,8 @@ def plot_spectrum(path):
     axes.axvline(20e3, color="gray", linestyle="--", linewidth=0.7)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("power (dB, tone = 0)")
-    axes.set_title("transistor modulator, -6 dBFS at 6.25 kHz, 4096 clocks, tt")
-    axes.set_ylim(-160, 5)
+    axes.set_title("transistor modulator (extracted ota1), -6 dBFS at 6.25 kHz, 4096 clocks, tt", fontsize=9)
+    axes.set_ylim(-140, 5)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)
@@ -64,31 +95,21 @@ def main():
     commit = git("rev-parse", "--short", "HEAD")
     if git("status", "--porcelain", "--untracked-files=no"):
         commit += " with uncommitted changes"
-    started = time.time()
     result = subprocess.run(["signoff", "sim", "signoff/long/sine.toml", "sdm_sine", "--corner", "tt",
                              "--out", str(OUT.relative_to(ROOT)), "-j", "1"], cwd=ROOT)
-    wall = time.time() - started
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
-    sndr = sndr_of_run() if result.returncode == 0 else None
-    if sndr is not None:
-        plot_spectrum(ROOT / "doc" / "sine_spectrum.png")
-    outcome = f"{sndr:.2f} dB" if sndr is not None else f"no figure (signoff sim exited {result.returncode})"
-    line = (f"| {datetime.date.today()} | {commit} | {outcome} | {cpu / 3600:.2f} h "
-            f"| {cpu / (COUNT + 64):.2f} s | {wall / 3600:.2f} h |\n")
-    record = ROOT / "doc" / "sine_record.md"
-    if not record.exists():
-        record.write_text(
-            "# Transistor sine record\n\n"
-            "Rows are appended by scripts/sine_record.py (`make sine`): the modulator as the sign-off configuration builds it "
-            "at tt with -6 dBFS at 6.25 kHz, 64 clocks of warm-up and 4096 recorded, SNDR in 20 kHz with a "
-            "Hann window. Devices are noiseless in transient, so the figure holds quantization and distortion "
-            "alone.\n\n"
-            "| date | commit | SNDR | CPU | CPU a clock | wall |\n|---|---|---|---|---|---|\n")
-    with open(record, "a") as handle:
+    if result.returncode != 0:
+        print(f"signoff sim exited {result.returncode}; the checkpoints under {STATE} are kept")
+        return 1
+    sndr = sndr_of_run()
+    totals = segment_totals()
+    plot_spectrum(ROOT / "doc" / "sine_spectrum.png")
+    line = (f"| {datetime.date.today()} | {commit} | {sndr:.2f} dB | {totals['cpu'] / 3600:.2f} h "
+            f"| {totals['cpu'] / CLOCKS:.2f} s | {totals['accepted'] / CLOCKS:.0f} "
+            f"| {totals['iterations'] / CLOCKS:.0f} | {machine()} |\n")
+    with open(ROOT / "doc" / "sine_record.md", "a") as handle:
         handle.write(line)
     print(line, end="")
-    return 0 if sndr is not None else 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,34 @@
+export DESIGN_NAME = cal_ctrl
+export DESIGN_NICKNAME = cal_ctrl
+export PLATFORM = ihp-sg13g2
+
+# DESIGN_DIR is set only after this file is read
+FLOW_DIR := $(dir $(abspath $(DESIGN_CONFIG)))
+
+export VERILOG_FILES = $(abspath $(FLOW_DIR)../../rtl/cal_ctrl.sv)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)cal_ctrl.sdc
+
+# CORNERS
+# The flow repairs one corner unless given both. Synthesis keeps the typical Liberty.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.60
+
+# CLOCK TREE
+# Liberty's fanout limit of 8 holds on the clock nets too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# ROUTING
+# The platform's tracks miss the cell grid, which makes detailed routing slow.
+export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
+
+# The platform's decap cells are left out of the fill.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,10 +1,35 @@
 # Transistor sine record
 
-Rows are appended by scripts/sine_record.py (`make sine`): the modulator as the sign-off configuration builds it (ota1 from its folded extraction, the other cells from their schematics with wire loads) at tt, with -6 dBFS at 6.25 kHz, 64 clocks of warm-up and 4096 recorded, SNDR in 20 kHz with a Hann window. Devices are noiseless in transient, so the figure holds quantization and distortion alone.
+The record is the whole modulator as the sign-off configuration builds it (ota1 from its folded extraction, the other cells from their schematics with wire loads) at tt, converting a -6 dBFS sine at 6.25 kHz. It runs 64 clocks of warm-up and records 4096 clocks, and the SNDR is taken in 20 kHz with a Hann window. Devices are noiseless in transient, so the figure holds quantization and distortion alone. `make sine` runs it (reuna/sine.py under signoff/long/sine.toml) and scripts/sine_record.py appends a row below and draws doc/sine_spectrum.png.
 
-No record has finished yet. `make speed` on 2026-12-21 measured 7.2 to 8.4 s of CPU a clock on the shared machine, so the 4160 clocks need 8 to 10 hours on one core, longer than a working session. The deck therefore writes its bits and prints a checkpoint every 256 recorded clocks.
+## Checkpoints
 
-A run of `make sine` was started on 2026-12-21 at 13:26 at commit 485b1d4, and ran at the lowest priority beside the CI run of the same commit. It passed the checkpoint of 1024 of the 4096 recorded clocks at 16:45 without a stop, after about 2.4 hours of CPU (7.9 s a clock over the 1088 clocks, partly on a loaded machine), and was cut off when the working session ended, so it gave no SNDR and wrote no row below. At that rate the whole record needs about 9 hours of CPU.
+The record takes 3.5 to 9 hours of CPU, depending on the machine, so it runs as 16 segments of 256 clocks, each a separate ngspice run in its own folder under build/sine_state.
 
-| date | commit | SNDR | CPU | CPU a clock | wall |
-|---|---|---|---|---|---|
+- A segment ends 2 ns before a rising edge of CLK. At that instant phase 2 has been settling for 95 ns and no switch is moving.
+- At its end each segment writes every node voltage with `wrnodev`. The next segment loads them as `.ic` lines, leaving out the nodes that sources drive, and solves its operating point with them held before its transient starts.
+- The next segment starts with the supplies and references at their final values, the first clock edge 2 ns in and the input sine's phase carried on.
+- A segment counts as done only if its folder holds its traces, its node voltages and a key. The key is a hash of the segment's deck and of every file the deck reads. `make sine` after a stop therefore runs only the segments that are missing or whose inputs changed.
+
+We showed once that a restart keeps the bits (`make sine-split`, 2026-12-22, tt, extracted ota1). 8 clocks of warm-up and 64 clocks were run as one segment and again as two segments of 32.
+
+| figure | value |
+|---|---|
+| bits that differ between the two runs | 0 of 64 |
+| y1 at the seam, the unbroken run | 175.9462 mV |
+| y1 at the seam, saved by the first segment | 175.9462 mV |
+| y1 at the seam, restored by the second segment's operating point | 175.9470 mV |
+| largest difference in y1 at the 32 clock edges after the seam | 1.37 uV |
+| accepted time points, unbroken and split | 41748 and 41735 |
+| Newton iterations, unbroken and split | 173525 and 173466 |
+
+`wrnodev` writes six significant digits, which leaves y1 within about 1 uV at the seam. That is three orders below the trim step. The restart costs no extra time points.
+
+## Records
+
+A first run at commit 485b1d4 on 2026-12-21 was one ngspice run without restarts. It passed 1024 of the 4096 recorded clocks after about 2.4 hours of CPU and was cut off when the working session ended, so it left no row.
+
+Each row is one finished record. CPU is ngspice's transient time summed over the 16 segments, and the points and Newton iterations are for each of the 4160 clocks.
+
+| date | commit | SNDR | CPU | CPU a clock | points a clock | iterations a clock | machine |
+|---|---|---|---|---|---|---|---|
