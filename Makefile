@@ -6,7 +6,7 @@ LVS := $(CELLS:%=build/lvs/%.spice)
 # ota1 is simulated from its extracted layout (make extracted), so it has no wire-load netlist
 SIM := $(filter-out build/sim/ota1.spice,$(CELLS:%=build/sim/%.spice))
 
-.PHONY: all netlists setup test check convert sine sine-split flow crossings offset drift clean
+.PHONY: all netlists setup test check convert sine sine-split flow power area crossings offset drift clean
 all: netlists
 
 netlists: $(LVS) $(SIM)
@@ -58,6 +58,15 @@ sine: setup netlists extracted
 # The calibration logic through the kit's OpenROAD flow, into build/cal_flow
 flow: setup
 	$(PYTHON) -m reuna.cal_flow
+
+# Supply power of each block of the modulator at one corner (CORNER=tt unless given)
+power: setup netlists extracted
+	signoff sim signoff/long/power.toml sdm_power --corner $(or $(CORNER),tt) \
+	  --out build/power_$(or $(CORNER),tt) -j 1
+
+# Estimated area of each block from its schematic, set against the drawn ota1
+area: netlists extracted
+	$(PYTHON) scripts/area_estimate.py
 
 # 64 clocks run whole and as two segments, to show that a restart keeps the bits
 sine-split: setup netlists extracted

@@ -1,0 +1,119 @@
+# reuna-trim datasheet
+
+reuna-trim is a second-order switched-capacitor sigma-delta modulator for the general-purpose ADC of a microcontroller on IHP SG13G2. It converts a 20 kHz band at a 5.12 MHz clock (OSR 128) into a single-bit stream, with 78 dB SNDR at -6 dBFS. At power-up it trims the offset of its first integrator to under 1 mV: its calibration logic shorts the input to common mode, searches a 6-bit trim code bit by bit and then holds it. A decimation filter is not part of the IP.
+
+Every analog device is an sg13_lv transistor, a cap_cmim or an rppd. ota1 is drawn in Magic and every figure of ota1 and of the whole modulator uses its extracted netlist. The other analog cells are schematics with estimated wire loads, and the calibration logic is placed and routed in the kit's OpenROAD flow.
+
+## Block diagram
+
+```
+                          rst_n
+                            |
+                     +------v-----+  CAL, TRIM5..0
+          +--------->|  cal_ctrl  |--------------------+------------------------+
+          |          +------------+                    |                        |
+   CLK ---+----------------------------------+         |                        |
+          |                                  |         |                        |
+          |                           +------v------+  |   +---------+  ITRIM  +------+
+          |                           |   clkgen    |<-+-->| trimdac |<--------| bias |--> IOTA1 IOTA2 ICOMP
+          |                           +------+------+      +----+----+         +------+
+          |                P1 P2 P1D P2D SIN SCAL DP DN         | TRIMP, TRIMN
+          |                                  |                  v
+  VINP, VINN -->+-------------+      +------+       +-------------+      +------+      +------+
+  VCM --------->| sc1         |<---->| ota1 |--y1-->| sc2         |<---->| ota2 |--y2->| comp |--+--> D
+  VREFP/N ----->| Cs1, Cf1    |      +------+       | Cs2,Cd2,Cf2 |      +------+      +------+  |
+                +-------------+                     +-------------+                            |
+          ^                                                                                    |
+          +-----------------------------------------------------------------------------------+
+```
+
+The loop is a Boser-Wooley loop with two delaying integrators, with input and DAC weights of 1/3 in the first integrator and 1/6 and 1/9 in the second. While CAL is high, the first integrator samples VCM in place of the input. The count of ones over 4096 clocks then gives the sign of the remaining offset. Each trim step moves the first stage's balance by about 0.76 mV of input-referred offset, and the range is about ±24 mV.
+
+## Pins
+
+The modulator (spice/sdm.spice):
+
+| pin | direction | function |
+|---|---|---|
+| VDDA | supply | analog supply, 1.14 to 1.32 V |
+| VDDD | supply | supply of the clock generator, switch drivers and latches, equal to VDDA |
+| VSS | supply | ground |
+| CLK | input | 5.12 MHz clock, 50 % duty |
+| VINP, VINN | input | differential input, common mode 0.6 V, full scale 0.5 V differential peak |
+| VREFP, VREFN | input | references, 0.85 V and 0.35 V (±0.5 V differential) |
+| VCM | input | common mode, 0.6 V |
+| CAL | input | high while the first integrator samples VCM in place of the input |
+| TRIM5..TRIM0 | input | trim code, 32 at mid-scale |
+| D | output | bit stream, one bit a clock, valid three quarters into the clock |
+
+The calibration logic (rtl/cal_ctrl.sv):
+
+| port | direction | function |
+|---|---|---|
+| clk | input | the modulator's CLK |
+| rst_n | input | active-low reset, and a new calibration on release |
+| d | input | the modulator's D |
+| cal | output | drives CAL, high from reset until the code is held |
+| trim[5:0] | output | drives TRIM5..TRIM0, 32 during reset |
+
+## Operating conditions
+
+| condition | min | typical | max | unit |
+|---|---|---|---|---|
+| supply VDDA = VDDD | 1.14 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| clock | | 5.12 | | MHz |
+| signal band | | 20 | | kHz |
+| reference VREFP - VREFN | | 0.5 | | V |
+| input, differential peak | | | 0.5 | V |
+| calibration time from reset release | | 29184 | 32768 | clocks |
+
+The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss process, 1.14 V, -40 C, worst-case R and C) and ff_hot (ff process, 1.32 V, 85 C, best-case R and C).
+
+## Performance
+
+Every row of the specification and every row of the project's own is below, at each corner where it runs. A cell gives the worst figure over the samples and inputs of that corner, and the margin to the limit in parentheses, negative where the row is missed. The source says what was simulated:
+
+- model is the real-number SystemVerilog model with every parameter from block runs at the same corner;
+- transistors is the whole modulator with the extracted ota1 and the schematic cells with wire loads;
+- extracted is ota1's extracted layout in its bench;
+- schematic is a cell's schematic with its wire loads.
+
+<!-- rows: written by scripts/datasheet_table.py -->
+<!-- end of rows -->
+
+## Rows not met
+
+| row | limit | best figure | state |
+|---|---|---|---|
+| ota1_flicker, input-referred flicker noise of ota1 in 20 kHz | <= 4.5 uV | 7.3 uV at ss_cold, 8.7 uV at ff_hot | pending after three attempts |
+| ota1_thermal, input-referred thermal noise of ota1 at 1 MHz | <= 12 nV/rtHz | 10.3 at ss_cold, 13.2 at ff_hot | pending after three attempts |
+| sndr_stretch, model SNDR | >= 84 dB | 80.6 dB | stretch row, missed |
+
+Both noise rows are the project's own rows for ota1. They are .noise estimates of the extracted ota1, and the sndr row, which carries their noise into the model, is met at every corner. Every attempt that met a noise row also pushed ota1's settling at ss_cold to 84 to 91 ns against the 80 ns limit, because the larger input pair and the larger Cc it needs lower the loop crossover (doc/attempts).
+
+## Area
+
+<!-- area: filled from scripts/area_estimate.py -->
+
+## Power
+
+<!-- power: filled from the power run -->
+
+## Plots
+
+<!-- plots -->
+
+## Whole-circuit runs outside CI
+
+| run | corner | clocks | result | wall time |
+|---|---|---|---|---|
+| `make convert CORNER=ss_cold` (sdm_dc, +0.25 V), 2026-12-22, commit 6b74b90 | ss_cold | 8 + 256 | 192 ones, 0 counts of error, 0.462 mW | 16.5 min |
+| `make convert CORNER=ff_hot` (sdm_dc, +0.25 V), 2026-12-22, commit 6b74b90 | ff_hot | 8 + 256 | 192 ones, 0 counts of error, 0.791 mW | 16.2 min |
+| `make sine`, -6 dBFS at 6.25 kHz | tt | 64 + 4096 | <!-- sine --> | |
+
+Both convert runs ran two at a time beside other simulations.
+
+## Simulation cost
+
+<!-- cost -->
