@@ -6,7 +6,7 @@ LVS := $(CELLS:%=build/lvs/%.spice)
 # ota1 is simulated from its extracted layout (make extracted), so it has no wire-load netlist
 SIM := $(filter-out build/sim/ota1.spice,$(CELLS:%=build/sim/%.spice))
 
-.PHONY: all netlists setup test check convert sine sine-split flow power area crossings offset drift clean
+.PHONY: all netlists setup test check convert sine sine-split flow power area plots crossings offset drift clean
 all: netlists
 
 netlists: $(LVS) $(SIM)
@@ -67,6 +67,15 @@ power: setup netlists extracted
 # Estimated area of each block from its schematic, set against the drawn ota1
 area: netlists extracted
 	$(PYTHON) scripts/area_estimate.py
+
+# The datasheet's plots, each from its own run at tt under build/datasheet
+plots: setup netlists extracted
+	signoff sim signoff/reuna_trim.toml model_sndr --corner tt -j 2 --out build/datasheet/model_sndr_tt
+	signoff sim signoff/reuna_trim.toml model_offset --corner tt --samples 40 -j 2 --out build/datasheet/model_offset_tt
+	signoff sim signoff/reuna_trim.toml trim_sweep --corner tt -j 1 --out build/datasheet/trim_sweep_tt
+	signoff sim signoff/reuna_trim.toml ota1_ac --corner tt -j 1 --out build/datasheet/ota1_ac_tt
+	signoff sim signoff/ota1.toml ota1_settle --corner tt -j 1 --out build/datasheet/ota1_settle_tt
+	$(PYTHON) scripts/datasheet_plots.py
 
 # 64 clocks run whole and as two segments, to show that a restart keeps the bits
 sine-split: setup netlists extracted

@@ -118,6 +118,8 @@ Rr3n rs3n r3n 10
 
 .control
 run
+wrdata ota1_step.txt v(out1p)-v(out1n) v(out2p)-v(out2n) v(out3p)-v(out3n)
+
 let t0 = 1u + 24*195.3125n + 195.3125n/2 + 2n
 let worst = 0
 foreach n 1 2 3

@@ -90,6 +90,9 @@ let tm = t0 + 32 * ts
 meas tran idac avg i(Vtrim) from=$&t0 to=$&tm
 let dac_ua = idac * 1e6
 print range_mv step_min_mv step_max_mv step_31_32_mv mid_mv dac_ua
+
+* offset at every code, for the datasheet
+echo $&vos > trim_vos.txt
 quit
 .endc
 .end

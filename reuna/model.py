@@ -298,6 +298,7 @@ TONE_BINS = [23, 77, 167]
 SWEEP_DBFS = [-80, -60, -40, -20, -10, -6, -3, -1]
 STABLE_DBFS = [-1.0, -0.75, -0.5, -0.25, 0.0]
 COLLAPSE_DB = 20.0  # a stable level keeps its SNDR within this of the sweep's peak
+SPECTRUM_BITS = "bits_m6dbfs_bin77.npy"  # kept for the datasheet's spectrum
 
 
 def sine(level_dbfs, tone_bin, count=RECORD):
@@ -305,8 +306,10 @@ def sine(level_dbfs, tone_bin, count=RECORD):
     return lambda n: amplitude * math.sin(2 * math.pi * tone_bin * n / count)
 
 
-def record_sndr(params_path, level_dbfs, tone_bin, seed, folder):
+def record_sndr(params_path, level_dbfs, tone_bin, seed, folder, keep=None):
     bits, stats = run_model_detail(params_path, sine(level_dbfs, tone_bin), RECORD, seed, folder=folder)
+    if keep is not None:
+        np.save(keep, bits.astype(np.uint8))
     tone_hz = tone_bin * CLOCK_HZ / RECORD
     return sndr_db(bits_to_levels(bits), CLOCK_HZ, tone_hz, BAND_HZ, window="blackmanharris"), stats
 
@@ -342,7 +345,8 @@ def sndr_command(folder):
     # Three tones and the level sweep, each record with its own seed.
     jobs = [(-6.0, tone) for tone in TONE_BINS] + [(level, 77) for level in SWEEP_DBFS if level != -6]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(record_sndr, params_path, level, tone, seed + index, folder)
+        futures = [pool.submit(record_sndr, params_path, level, tone, seed + index, folder,
+                               folder / SPECTRUM_BITS if (level, tone) == (-6.0, 77) else None)
                    for index, (level, tone) in enumerate(jobs)]
         results = {job: future.result()[0] for job, future in zip(jobs, futures)}
 

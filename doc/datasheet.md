@@ -94,11 +94,40 @@ Both noise rows are the project's own rows for ota1. They are .noise estimates o
 
 ## Area
 
-<!-- area: filled from scripts/area_estimate.py -->
+Only ota1 and the calibration logic have layouts. The area of every other block is an estimate from its schematic (`make area`, scripts/area_estimate.py): 1.3 times its capacitor area, plus 8 times its device area (w times l), plus 10 um2 a device. These allowances put the estimate of ota1 within 1 % of its drawn area, and they read low for blocks made of many small devices, such as clkgen.
+
+| block | devices | capacitors (um2) | area (um2) | source |
+|---|---|---|---|---|
+| sc1 (Cs1, Cf1, switches) | 68 | 13717 | 18631 | estimate |
+| ota1 | 59 | 3454 | 18433 | drawn, 118.0 um by 156.3 um |
+| sc2 (Cs2, Cd2, Cf2, switches) | 66 | 2553 | 4282 | estimate |
+| ota2 | 34 | 167 | 2579 | estimate |
+| bias | 19 | 0 | 2888 | estimate |
+| trimdac | 31 | 0 | 2876 | estimate |
+| comp | 31 | 0 | 2077 | estimate |
+| clkgen | 68 | 0 | 818 | estimate |
+| cal_ctrl | 626 cells, 58 flip-flops | | 24326 | routed core, 9001 um2 of cells |
+| total | | | about 76900 | |
+
+The calibration logic's core is placed at 30 % utilisation, as the flow's settings that served on this machine give it, so its cells alone would fit in about 12000 um2. The routed block, with its rings, is 192.3 um square (`make flow`, 2026-12-22).
 
 ## Power
 
-<!-- power: filled from the power run -->
+Supply power of each block in the whole transistor modulator at tt, with a 0 V differential input, CAL low and code 32 (`make power`, signoff/long/power.toml, 2026-12-22, extracted ota1 and the schematic cells with wire loads). Each block's supply pins were fed through their own 0 V sources, and the power is the mean over 32 clocks after 32 clocks of settling.
+
+| block | VDDA (uW) | VDDD (uW) | total (uW) |
+|---|---|---|---|
+| ota1 | 456.45 | 0.00 | 456.45 |
+| ota2 | 60.06 | 0.00 | 60.06 |
+| comp | 25.47 | 0.60 | 26.07 |
+| trimdac | 16.24 | 0.00 | 16.24 |
+| bias | 13.21 | | 13.21 |
+| clkgen, with the drivers of every switch | | 5.89 | 5.89 |
+| sc1, the bootstrapped switches | | 0.57 | 0.57 |
+| sc2 | | 0.00 | 0.00 |
+| total | 571.43 | 7.06 | 578.49 |
+
+The total matches the power row's figure from sdm_track (0.579 mW at tt, a -6 dBFS sine). The charge drawn from VREFP, VREFN and VCM and from the clock source is not included. The whole modulator drew 0.462 mW at ss_cold and 0.791 mW at ff_hot with +0.25 V at its input (the convert runs below). The calibration logic's power was not simulated.
 
 ## Plots
 

@@ -110,6 +110,17 @@ The model (model/sdm_model.sv, reuna/model.py), the calibration logic (rtl/cal_c
 - **`make speed` could not build a base side with ota1 drawn**, because it included build/sim/ota1.spice, which the Makefile no longer writes. Fix: scripts/speed.sh runs `make extracted` in any base whose Makefile has that target.
 - **The transmission-gate CAL switches were measured and not kept.** A gate of 4 um / 0.5 um NMOS and 8 um / 0.5 um PMOS in place of each bootstrapped CAL switch of Cs1, with one inverter added in clkgen for the complement of SCAL, settles Cs1 to VCM in 13.3 time constants at ss_cold (0.72 uV, 11.3 time constants with VCM 50 mV high) and removes 18 of the modulator's 293 MOSFETs. Side by side with `bash scripts/speed.sh 302c1d9 40` it gave 556 accepted and 166 rejected points and 2343 Newton iterations a clock on both sides, and 0.98 of the CPU. The time points come from the switching edges, and the CAL switches do not switch while CAL is low, so the lever saves nothing in the modulator runs. It was not taken, because it would add a clkgen port and move every trajectory for no gain in time.
 
+## Calibration logic layout, sine record, power and area
+
+The calibration logic went through the kit's OpenROAD flow, and the sine record, the power split and the area estimate were built on 2026-12-22. Figures come from `signoff sim` runs of one bench at one corner on this machine.
+
+- **The routed logic meets hold at the fast corner by only 0.096 ns**, close to the flow's hold repair margin of 0.1 ns (HOLD_SLACK_MARGIN), for which the clock-tree stage added 75 hold buffers. The slow corner has 0.51 ns of hold slack and 151.8 ns of setup slack. Nothing was changed, because the repair target is what sets the figure.
+- **The sine record's first segments stopped at once** with "unknown subckt" for bias, because a command bench gets only the cells it names in its netlist. Fix: both sine benches name the seven cells, as model_agree does.
+- **A restart from `.ic` lines needs the nodes that sources drive left out**, or the operating point would hold a source's node twice. The restart deck drops every node ending in _s and the two supplies, and the split run showed y1 within 1 uV of the unbroken run after the seam.
+- **The power split first read 0.587 mW**, 1.4 % over sdm_track's figure, because it counted the 32 clocks right after the 8-clock warm-up, while ota1's supply current was still about 10 % high (502 uW at clocks 8 to 11 against 457 uW settled). Fix: the power run counts from clock 32. sdm_track and model_agree count from clock 8. Their power figure moves by about 1 uW, and the agreement row's counts were not checked against a longer warm-up.
+- **A count of 4096 clocks resolves 0.24 mV of input-referred offset**, so the neighbour step cannot tell two codes whose residuals differ by less. In the model_offset run at tt for the datasheet, sample 29 measured 0.456 mV at code 32 before calibration and kept code 31, which left 0.526 mV, because its mismatched step from 32 to 31 is 0.98 mV. The residual stays within half a step plus one count, under the 1 mV row, so nothing was changed.
+- **The first area estimate read 0.61 of ota1's drawn area** with allowances of 1.3 times the capacitor area and 4 times the device area. Fix: the estimate uses 8 times the device area plus 10 um2 a device, which puts ota1 within 1 % of its drawn area.
+
 ## Faulty copies
 
 Each copy below is a patch in tests/faults/ applied to a copy of the project, run once on 2026-12-21 unless it is a planted fault that CI runs.
