@@ -16,11 +16,11 @@ One change to the plan came out of the first modulator runs. The six second-inte
    * - One shared second-integrator capacitor for y1 and the DAC gives a path ratio of 1/3 where (1 - z^-1)^2 needs 1/2, and the ideal loop falls to 80.9 dB at 6.5 kHz.
      - serious
      - Separate Cd2 = 2/3 Cs2, weights 1/6 and 1/9, Cf2 = 1.5 pF (second integrator netlist). The SQNR is budgeted as the worst over a tone sweep.
-     - model_sndr (pending) for the worst of three tones; the transistor sine record at 6.25 kHz (`make sine`, outside CI).
+     - model_sndr for the worst of three tones; the transistor sine record at 6.25 kHz (`make sine`, outside CI, doc/sine_record.md).
    * - The first OTA's own thermal noise, 2kT(2/3)(nf)(beta)/Cc, was missing from the budget and took the worst tone to 77.9 dB.
      - serious
      - Cc = 1.4 pF, gm1 = 0.4 mS, nf held at 2 or below.
-     - Row ota1_thermal (ota1_noise); model_sndr (pending) takes the figure.
+     - Row ota1_thermal (ota1_noise, pending after three attempts); model_sndr takes the figure.
    * - A two-pole Miller estimate of phase margin missed the Ahuja zero and a complex pole pair that cross unity again at 163 MHz with 37 degrees.
      - serious
      - Compensation buffer gm of at least 3 gm1; margin read at the last unity crossing of the whole loop.
@@ -36,11 +36,11 @@ One change to the plan came out of the first modulator runs. The six second-inte
    * - A trim step proportional to temperature shrinks the range to +-18.9 mV at -40 C, and a +20 mV sample stops at code 63 with 1.1 mV left.
      - serious
      - The DAC unit current comes from a bias branch that tracks the input pair's gm.
-     - Rows trim_range, trim_step_low and trim_step_high (trim_sweep) at every corner; model_offset (pending).
+     - Rows trim_range, trim_step_low and trim_step_high (trim_sweep) at every corner; model_offset.
    * - The same temperature dependence moves a trimmed offset by about 2 mV between -40 C and 85 C after a calibration at 27 C.
      - serious
      - The same gm-tracking step.
-     - model_offset drift figures (pending, reported and not locked).
+     - model_drift (`make drift`, outside CI, reported and not locked, doc/mismatch.md).
    * - With the full DAC at a third of an 11 uA tail, one side slews on 3.7 uA and the 0.4 V step takes 92 ns at ss_cold.
      - serious
      - A 55 uA tail with the full DAC under a fifth of it, and settling at codes 0, 32 and 63.
@@ -48,11 +48,11 @@ One change to the plan came out of the first modulator runs. The six second-inte
    * - The calibration residual counted neither the 1.33-count estimation error nor the carry nonlinearity of 2 % units, which left 0.99 mV of a 1.0 mV limit.
      - minor
      - Units matched to 1 %, budget 0.85 mV.
-     - model_offset (pending).
+     - model_offset.
    * - The second integrator clipped above -1 dBFS, costing 18 dB at -0.5 dBFS.
      - minor
      - Second integrator scaled by 2/3 so y2 peaks at 0.13 V per side at -1 dBFS.
-     - Model run at -1 dBFS for the datasheet (pending).
+     - model_sndr's level sweep and overload search, which reach -1 dBFS and above; the datasheet's plot of SNDR against level.
    * - No transistor run raises CAL or moves the trim code, so crossed trim outputs or wrong CAL gating pass every bench and leave 24 mV on silicon.
      - serious
      - A transistor run of the modulator with CAL high and +0.25 V at the input, at codes 0 and 63. The input must not show, and the count must sit about 6 below 128 at code 0 and about 6 above at code 63.

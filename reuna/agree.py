@@ -20,11 +20,21 @@ def ideal_ones(vdiff, count=COUNTED):
     return count * (1 + vdiff / FULL_SCALE) / 2
 
 
+def dc_inputs(vdiff, code=TRIM_CODE):
+    """Sources of a DC input with CAL low and the trim code on the pins."""
+    bits = [(code >> bit) & 1 for bit in range(5, -1, -1)]
+    trim = "\n".join(f"Vt{5 - index} t{5 - index}_s 0 {'{vddd}' if level else 0}"
+                      for index, level in enumerate(bits))
+    return f"""* INPUT, CAL LOW, TRIM CODE {code}
+Vinp inp_s 0 {0.6 + vdiff / 2:g}
+Vinn inn_s 0 {0.6 - vdiff / 2:g}
+Vcal cal_s 0 0
+{trim}
+"""
+
+
 def modulator_deck(vdiff, root, max_step=None):
     header, netlist = signoff_files()
-    code = [(TRIM_CODE >> bit) & 1 for bit in range(5, -1, -1)]
-    trim = "\n".join(f"Vt{5 - index} t{5 - index}_s 0 {'{vddd}' if level else 0}"
-                      for index, level in enumerate(code))
     stop = TCLK + (WARM_UP + COUNTED) * PERIOD
     step = f" 0 {max_step:g}" if max_step else ""
     # the decks' own surroundings, with the project's root written in
@@ -35,12 +45,7 @@ def modulator_deck(vdiff, root, max_step=None):
 .include {header}
 .include {netlist}
 {surroundings}
-* INPUT, CAL LOW, TRIM CODE {TRIM_CODE}
-Vinp inp_s 0 {0.6 + vdiff / 2:g}
-Vinn inn_s 0 {0.6 - vdiff / 2:g}
-Vcal cal_s 0 0
-{trim}
-
+{dc_inputs(vdiff)}
 .save v(d)
 * The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
 * fallback for the operating point. That is harmless, because the circuit powers up through

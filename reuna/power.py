@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .agree import PERIOD, RETRY_STEP, TCLK, TRIM_CODE, WARM_UP
+from .agree import PERIOD, RETRY_STEP, TCLK, WARM_UP, dc_inputs
 from .bitstream import TraceError, sample_bits
 from .ngspice import SimulationError, run_deck, signoff_files
 
@@ -106,9 +106,6 @@ def currents(pairs):
 def power_deck(root, max_step=None):
     header, netlist = signoff_files()
     env, pairs = surroundings(root)
-    code = [(TRIM_CODE >> bit) & 1 for bit in range(5, -1, -1)]
-    trim = "\n".join(f"Vt{5 - index} t{5 - index}_s 0 {'{vddd}' if level else 0}"
-                      for index, level in enumerate(code))
     stop = TCLK + (WARM_UP + SETTLE + COUNTED) * PERIOD
     step = f" 0 {max_step:g}" if max_step else ""
     vectors = " ".join(["v(d)", "v(vdda)", "v(vddd)", "i(vdda)", "i(vddd)"] + currents(pairs))
@@ -117,12 +114,7 @@ def power_deck(root, max_step=None):
 .include {netlist}
 {env}
 
-* INPUT, CAL LOW, TRIM CODE {TRIM_CODE}
-Vinp inp_s 0 {0.6 + VDIFF / 2:g}
-Vinn inn_s 0 {0.6 - VDIFF / 2:g}
-Vcal cal_s 0 0
-{trim}
-
+{dc_inputs(VDIFF)}
 .save {vectors}
 * The supplies start at 0 V, and nodes held by capacitors alone leave ngspice to its transient
 * fallback for the operating point. That is harmless, because the circuit powers up through

@@ -11,7 +11,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=800)
+    parser.add_argument("--width", type=int, default=480)
     args = parser.parse_args()
 
     if not os.path.isfile(args.gds):

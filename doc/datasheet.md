@@ -131,7 +131,18 @@ The total matches the power row's figure from sdm_track (0.579 mW at tt, a -6 dB
 
 ## Plots
 
-<!-- plots -->
+Each plot is drawn by a committed script from a run at tt on 2026-12-22. `make plots` makes the runs under build/datasheet and draws them with scripts/datasheet_plots.py, and `make sine` draws the transistor spectrum with scripts/sine_record.py. A caption line on each plot names its command and source.
+
+| plot | run | source |
+|---|---|---|
+| ![SNDR against input level](model_sndr_level.png) | model_sndr: 80.57 dB at -6 dBFS, 78.03 dB at -10 dBFS, 68.54 dB at -1 dBFS, largest stable input -0.5 dBFS | model |
+| ![model spectrum](model_spectrum.png) | model_sndr, -6 dBFS at 6.016 kHz, 65536 clocks, four-term Blackman-Harris window | model |
+| ![transistor spectrum](sine_spectrum.png) | `make sine`, -6 dBFS at 6.25 kHz, 4096 clocks, Hann window | transistors |
+| ![offset before and after calibration](offset_cal.png) | model_offset, 40 samples: -0.21 to 1.32 mV before, at most 0.526 mV after | model, offset and trim steps from the mismatched extracted ota1 |
+| ![trim transfer](trim_transfer.png) | trim_sweep: ±24.12 mV, steps of 0.761 to 0.775 mV | extracted ota1 with the trimdac schematic |
+| ![ota1 loop gain](ota1_loop_gain.png) | ota1_ac: crossover 34.5 MHz with 70.7 degrees in the phase-2 network, 48.1 MHz with 69.6 degrees in the phase-1 network | extracted |
+| ![ota1 step](ota1_step.png) | ota1_settle: 0.4 V step settled to 0.1 % in 59.5, 56.3 and 54.0 ns at codes 0, 32 and 63 | extracted |
+| ![ota1 layout](ota1_layout.png) | `make layout-png` from the layout that `make extracted` draws | drawn |
 
 ## Whole-circuit runs outside CI
 
