@@ -63,6 +63,36 @@ module cal_tb;
     return !$isunknown(value);
   endfunction
 
+  // COUNT WINDOW OF EACH STEP
+  // The logic's count at a step's last clock must equal the ones of D over the 4096 clocks
+  // after the step's 64 settling clocks. A window one clock short or long moves the residual
+  // by less than the code check can see, so the count is compared directly.
+  localparam int WAIT_CLOCKS = 64;
+  localparam int SETTLE      = 64;
+  localparam int STEP        = SETTLE + 4096;
+  integer since_release = 0;
+  integer step_clock;
+  integer window_ones = 0;
+
+  always @(posedge clk) begin
+    if (!rst_n) begin
+      since_release = 0;
+      window_ones = 0;
+    end else begin
+      since_release++;
+      if (since_release > WAIT_CLOCKS && since_release <= SEQUENCE) begin
+        step_clock = (since_release - WAIT_CLOCKS - 1) % STEP;
+        if (step_clock >= SETTLE) window_ones += d;
+        if (step_clock == STEP - 1) begin
+          if (dut.total !== window_ones)
+            fail($sformatf("count %0d at the end of step %0d, not %0d", dut.total,
+                           (since_release - WAIT_CLOCKS) / STEP, window_ones));
+          window_ones = 0;
+        end
+      end
+    end
+  end
+
   // ONE CALIBRATION FROM RESET RELEASE
   // Runs clock by clock and checks CAL against the sequence. With abort_at > 0 the reset is
   // asserted again after that many clocks and the task returns early.

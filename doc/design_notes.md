@@ -134,7 +134,8 @@ Each copy below is a patch in tests/faults/ applied to a copy of the project, ru
 | trim outputs crossed (a copy changed by hand, no patch kept) | model_offset at tt | 24.16 mV after calibration | yes, by offset_after_cal |
 | sc2_cd2_one_unit (Cd2 drawn as one unit per side instead of two) | model_sndr at tt, ss_cold and ff_hot on a copy of 6b74b90 (2026-12-22), and in CI as a planted fault of row sndr | 48.89, 45.36 and 50.30 dB, against 80.57 dB at tt without the fault | yes, by sndr |
 | count window of 4095 clocks instead of 4096 (a copy changed by hand, no patch kept) | cal_tb | no failure; the residual moves by about 0.12 mV | no |
+| cal_ctrl_count_window_short (each step counts 4095 clocks, from one clock late), 2026-12-22 | cal_tb with its count check, and in CI as a planted fault of row cal_bench | 46 failures, the logic's count one below the bench's at the end of a step | yes, by cal_bench |
 
 Drawing Cd2 as one unit per side halves the second integrator's DAC weight against its input weight. The model reads the capacitors from the SPICE of sc2, so y2 runs into the second OTA's output limit and no input level is stable. On the model, Cd2 at three units gave 79.72 dB and Cs2 at two units 79.25 dB, both still over the row, so those slips are not caught by sndr.
 
-The short count window is a miss of cal_tb: the bench holds the residual offset, and one clock less of counting moves it by less than its tolerance. The bench does not count the clocks of a step.
+The short count window was a miss of cal_tb: the bench held the residual offset, and one clock less of counting moves it by less than its tolerance. cal_tb now counts the ones of D over each step's window itself and compares its count with the logic's at the step's last clock, and the same slip, kept as a patch, fails it.
