@@ -91,12 +91,17 @@ Runs too long for CI are make targets that record their results in doc/:
 
 | target | what | time |
 |---|---|---|
-| `make sine` | the 4096-clock transistor sine record at tt, SNDR, spectrum, commit and CPU time | 8 to 10 hours |
+| `make sine` | the 4096-clock transistor sine record at tt in 16 restartable segments, SNDR, spectrum, commit and CPU time (doc/sine_record.md) | about 3.5 hours here |
+| `make sine-split` | 64 clocks run whole and as two segments, to show that a restart keeps the bits | about 10 minutes |
 | `make crossings` | each block's shortest bench at ss_cold and three crossings (signoff/long/crossings.toml) | about 40 minutes |
 | `make offset` | 40 mismatch samples of the first integrator's offset at each corner (signoff/long/offset.toml) | about 20 minutes a corner on one core |
 | `make drift` | residual offset at -40 C and 85 C of 4 parts calibrated at 27 C, on the model (signoff/long/drift.toml) | about 7 minutes on two cores |
 | `make convert CORNER=ss_cold`, `make convert BENCH=sdm_cal` | sdm_dc at another corner, or the whole modulator with CAL high at codes 0 and 63 (signoff/long/convert.toml) | about 15 minutes a run |
 | `make speed` | sdm_dc at tt for 40 clocks against commit b6031db, side by side | about 10 minutes |
+| `make flow` | the calibration logic through the kit's OpenROAD flow, route violations and slack at the slow and fast corners (also the bench cal_flow in CI) | about 2.5 minutes |
+| `make power` | supply power of each block in the whole modulator (signoff/long/power.toml) | about 5 minutes |
+| `make area` | estimated area of each block from its schematic, set against the drawn ota1 | seconds |
+| `make plots` | the runs at tt behind the datasheet's plots, then the plots | about 30 minutes |
 
 ## Sign-off
 
@@ -112,8 +117,9 @@ The project needs the `signoff` command installed on the machine. It runs the be
 | benches/ | ngspice testbenches, one deck per bench, and the SystemVerilog benches of the calibration logic |
 | model/ | the real-number SystemVerilog model of the modulator and its parameter list |
 | rtl/ | the calibration logic in SystemVerilog |
-| reuna/ | bitstream measurements (ones count, tracking windows, SNDR), the model's block runs and spectra, the calibration bench runner and the agreement and offset commands, Python with numpy and scipy |
-| scripts/ | wire loads, finger folding, the long runs, the speed run, the layout picture, the Newton trace of a stopped run |
+| flow/ | the OpenROAD flow settings, constraints and timing script of the calibration logic |
+| reuna/ | bitstream measurements (ones count, tracking windows, SNDR), the model's block runs and spectra, the calibration bench runner, the agreement, offset, power and flow commands and the segmented sine record, Python with numpy and scipy |
+| scripts/ | wire loads, finger folding, the long runs, the speed run, the layout picture, the Newton trace of a stopped run, the area estimate, the datasheet's plots and row table |
 | tests/ | pytest tests of the measurements, the model, the calibration runner, the finger folding and the Newton trace reader; tests/cases/ holds their inputs, tests/faults/ the planted faults and the copies run once outside CI |
 | signoff/ | sign-off configurations (the modulator, and ota1 drawn), locked limits, pending list; signoff/long/ holds the configurations of the runs outside CI |
-| doc/ | design review, design notes, simulation time, crossings, mismatch, sine record, noise attempts, the ota1 layout picture |
+| doc/ | datasheet and its plots, design review, design notes, simulation time, crossings, mismatch, sine record, noise attempts |
