@@ -86,7 +86,14 @@ def limit_text(spec):
 
 
 def number(value):
+    if value == int(value) and abs(value) < 1e7:
+        return f"{int(value)}"
     return f"{value:.4g}"
+
+
+def signed(value):
+    text = number(value)
+    return text if text.startswith("-") else "+" + text
 
 
 def cell(spec, found):
@@ -95,7 +102,7 @@ def cell(spec, found):
     if "min" not in spec and "max" not in spec:
         return f"{number(min(found))} to {number(max(found))}" if len(found) > 1 else number(found[0])
     value = worst(spec, found)
-    return f"{number(value)} ({margin(spec, value):+.3g})"
+    return f"{number(value)} ({signed(float(f'{margin(spec, value):.3g}'))})"
 
 
 def source(spec):
@@ -120,12 +127,14 @@ def state(spec, found, pending):
 
 
 def table(config, values, run, pending):
-    lines = ["| row | limit | unit | tt | ss_cold | ff_hot | source | state |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| row | what | limit | unit | tt | ss_cold | ff_hot | source | state |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for spec in specs(config):
         found = values.get(spec["name"], {})
-        corners = [cell(spec, found.get(corner, [])) for corner in CORNERS]
-        lines.append(f"| {spec['name']} | {limit_text(spec)} | {spec.get('unit', '')} | "
+        corners = [cell(spec, found.get(corner, [])) if corner in spec.get("corners", CORNERS) else "n/a"
+                   for corner in CORNERS]
+        what = spec.get("about", "").split(";")[0]
+        lines.append(f"| {spec['name']} | {what} | {limit_text(spec)} | {spec.get('unit', '')} | "
                      + " | ".join(corners) + f" | {source(spec)} | {state(spec, found, pending)} |")
     return [f"Run: {run}.", ""] + lines
 
