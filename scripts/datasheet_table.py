@@ -98,7 +98,7 @@ def signed(value):
 
 def cell(spec, found):
     if not found:
-        return ""
+        return "not run"
     if "min" not in spec and "max" not in spec:
         return f"{number(min(found))} to {number(max(found))}" if len(found) > 1 else number(found[0])
     value = worst(spec, found)
@@ -133,7 +133,7 @@ def table(config, values, run, pending):
         found = values.get(spec["name"], {})
         corners = [cell(spec, found.get(corner, [])) if corner in spec.get("corners", CORNERS) else "n/a"
                    for corner in CORNERS]
-        what = spec.get("about", "").split(";")[0]
+        what = spec.get("about", "").split(";")[0].split(". ")[0]
         lines.append(f"| {spec['name']} | {what} | {limit_text(spec)} | {spec.get('unit', '')} | "
                      + " | ".join(corners) + f" | {source(spec)} | {state(spec, found, pending)} |")
     return [f"Run: {run}.", ""] + lines

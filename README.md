@@ -27,54 +27,30 @@ The calibration logic (rtl/cal_ctrl.sv) runs from CLK and an active-low reset. A
 
 ## Results
 
-The figures come from the CI sign-off run of 2026-12-22 (.ci/run in a fresh clone of commit a48b53c with an empty HOME, 37 minutes on 8 cores, no other run on the machine). The CI run of commit d6ee476 the same night gave the same figures in 39 minutes. ota1 is drawn, so every bench and the modulator simulate its extracted layout (Magic, capacitance only, fingers folded back into one instance each). The other blocks are schematics with their estimated wire loads, every block biased from the bias cell. The model's figures come from model/sdm_model.sv with every parameter taken from block runs of the same command at the same corner. Rows marked pending are on signoff/pending.
+Every row of the specification and of the project at every corner, with its limit, figure, margin, source and run, is in the datasheet (doc/datasheet.md), together with the pins, operating conditions, area and power by block, plots and the rows that are not met. The datasheet's table is written by scripts/datasheet_table.py from the CI sign-off run of commit 6aff6c6 (2026-12-22, .ci/run in a fresh clone with an empty HOME). ota1 is drawn, so every bench and the modulator simulate its extracted layout. The other analog blocks are schematics with estimated wire loads. The model's figures come from model/sdm_model.sv with every parameter taken from block runs at the same corner.
 
-| row | limit | tt | ss_cold | ff_hot | source | state |
-|---|---|---|---|---|---|---|
-| SNDR at -6 dBFS in 20 kHz, worst of 1.8, 6.0 and 13.0 kHz (dB) | >= 78 | 80.57 | 80.57 | 80.48 | model, noise estimated | met |
-| SNDR, stretch (dB) | >= 84 | 80.57 | 80.57 | 80.48 | model | missed, printed |
-| offset after calibration, largest of 40 samples (mV) | <= 1.0 | 0.526 | 0.486 | 0.579 | model, offset and trim steps from the mismatched extracted ota1 | met |
-| clocks to a held code | <= 32768 | 29184 | 29184 | 29184 | model with rtl/cal_ctrl.sv | met |
-| offset before calibration, 40 samples (mV) | reported | -0.21 to 1.32 | -0.20 to 1.22 | -0.27 to 1.41 | transistors, mismatched extracted ota1 | reported |
-| ones in 256 clocks, transistors minus model, at -0.25 / 0 / +0.25 V | +-4 | -1 / -1 / -1 | -1 / +1 / -1 | -1 / 0 / -1 | transistors and model | met |
-| ones in 256 clocks at +0.25 V, minus 192 | +-4 | 0 | 0 | 0 | transistors | met |
-| worst 128-clock window of a -6 dBFS 20 kHz sine, ones minus the window's ideal count | +-4 | -0.37 | | | transistors | met |
-| power at 1.2 V, 27 C (mW) | <= 1.2 | 0.58 | | | transistors | met |
-| peak differential swing of y1 / y2 in the tracking record (V) | <= 0.55 / 0.2 | 0.462 / 0.153 | | | transistors | own rows, met |
-| ota1 DC gain, CMFB clocked (dB) | >= 66 | 70.7 | 71.9 | 69.0 | extracted | met |
-| ota1 phase margin, lower of both phases (deg) | >= 55 | 69.6 | 73.7 | 62.4 | extracted | met |
-| ota1 0.4 V step to 0.1 %, worst of codes 0, 32, 63 (ns) | <= 80 | 59.5 | 64.2 | 49.0 | extracted | met, here and in signoff/ota1.toml |
-| ota1 CMFB recovery (clocks) | <= 16 | 1 | 0 | 1 | extracted | met |
-| ota2 phase margin, lower of both phases (deg) | >= 55 | 91.4 | 91.5 | 91.4 | schematic | met |
-| ota2 CMFB recovery (clocks) | <= 16 | 4 | 3 | 5 | schematic | met |
-| bias start-up after a 1 us / 100 us ramp (us) | <= 5 | 0 / 0 | 0.18 / 0 | 0 / 0 | schematic | met |
-| calibration bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL on the model, Icarus | met |
-| calibration logic routed, setup and hold slack | | | | | | pending: the OpenROAD flow is not built |
-| SIN pulses with CAL high / SCAL pulses with CAL low | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | own rows, met |
-| clock non-overlap (ns) | >= 1.0 | 1.60 | 1.61 | 1.52 | schematic | own row, met |
-| trim range (mV) | >= 20 | 24.1 | 23.3 | 24.5 | extracted ota1 | own row, met |
-| trim step, smallest and largest (mV) | 0.65 to 0.86 | 0.761 / 0.775 | 0.734 / 0.752 | 0.774 / 0.784 | extracted ota1 | own rows, met |
-| comparator decision at 1 mV (ns) | <= 10 | 0.68 | 1.07 | 0.42 | schematic | own row, met |
-| comparator offset, 20 mismatch samples at tt (mV) | +-10 | -3.91 to +3.65 | | | schematic | own row, met |
-| bootstrapped switch, largest on-resistance (ohm) | <= 400 | 193 | 246 | 165 | schematic | own row, met |
-| transmission gate, largest on-resistance over 0.33 to 0.87 V (kohm) | <= 20 | 11.5 | 17.6 | 8.0 | schematic | own row, met |
-| ota1 input-referred thermal noise at 1 MHz, .noise estimate (nV/rtHz) | <= 12 | 12.1 | 10.3 | 13.2 | extracted | own row, pending after three attempts |
-| ota1 input-referred flicker noise in 20 kHz, .noise estimate (uV) | <= 4.5 | 8.1 | 7.3 | 8.7 | extracted | own row, pending after three attempts |
+| what | tt | ss_cold | ff_hot | source | state |
+|---|---|---|---|---|---|
+| SNDR at -6 dBFS, worst of three tones (dB, at least 78) | 80.57 | 80.57 | 80.48 | model | met, stretch row of 84 missed |
+| offset after calibration, largest of 40 samples (mV, at most 1.0) | 0.526 | 0.486 | 0.579 | model, mismatched extracted ota1 | met |
+| power (mW, at most 1.2) | 0.579 | | | transistors | met |
+| transistors minus model, ones in 256 clocks at -0.25, 0 and +0.25 V (at most 4) | -1 | -1 | -1 | transistors and model | met |
+| calibration logic routed, violations and worst setup / hold slack (ns) | 0, 151.8 / 0.096 | | | OpenROAD flow, slow and fast corners | met |
+| ota1 thermal and flicker noise, .noise estimates | 12.1 nV/rtHz, 8.1 uV | 10.3, 7.3 | 13.2, 8.7 | extracted | pending after three attempts |
 
-The model's largest stable input lies at -0.5 dBFS at every corner: the level sweep keeps its SNDR within 20 dB of the peak with y2 unclipped up to there (model_sndr). ota1's layout is 118.0 um by 156.3 um, 18433 um2 (`signoff run signoff/ota1.toml`, which also signs off its DRC, LVS and extracted settling at all three corners, SIGNOFF PASS in the same CI run).
-
-CI took 37 minutes on this machine (8 cores, AMD EPYC; 39 minutes in the run of d6ee476), whose CPU a clock is 2.99 s on sdm_dc at tt (`make speed`, CPU a clock of the work tree over 40 clocks). Earlier CI runs on slower machines took 82 to 103 minutes with sdm_dc and sdm_cal in CI. The time of every bench is in doc/simulation_time.md.
+signoff/reuna_trim.toml ends SIGNOFF OPEN, with every failure on signoff/pending, and signoff/ota1.toml ends SIGNOFF PASS. All five planted faults were caught in that run. CI took 57 minutes on this machine (8 cores, AMD EPYC, 3.47 s of CPU a clock in `make speed` on the same day) with the transistor sine record running beside it on one core, and the time of every bench is in doc/simulation_time.md.
 
 Figures from runs outside CI, each recorded in doc/ with the command that made it:
 
 | what | result | record |
 |---|---|---|
-| transistor sine record, 4096 clocks at tt (`make sine`) | not finished: a run at commit 485b1d4 passed 1024 of the 4096 recorded clocks without a stop and was cut off by the end of the working session | doc/sine_record.md |
+| transistor sine record, 4096 clocks at tt (`make sine`) | <!-- sine readme --> | doc/sine_record.md |
+| restart of the sine record, 64 clocks whole and in two segments (`make sine-split`) | the same 64 bits, y1 within 1.4 uV after the seam | doc/sine_record.md |
+| sdm_dc at ss_cold and ff_hot (`make convert CORNER=...`, 8 + 256 clocks) | 192 ones at both, 0 counts of error, 0.462 and 0.791 mW | doc/datasheet.md |
 | each block's shortest bench at the crossings (`make crossings`) | every row met | doc/crossings.md |
 | first-integrator offset before trim, 40 mismatch samples a corner (`make offset`) | largest 1.46 mV, sigma 0.36 to 0.43 mV, against a trim range of 23 mV or more | doc/mismatch.md |
 | residual offset at -40 C and 85 C after calibration at 27 C, 4 samples (`make drift`) | at most 0.32 and 0.40 mV, within 0.051 mV of the 27 C residual | doc/mismatch.md |
-| sdm_dc at ff_hot (`make convert CORNER=ff_hot`, 24 clocks of warm-up then) | 192 ones, 0 counts of error, 0.790 mW | doc/simulation_time.md |
-| sdm_dc at tt against commit b6031db, side by side (`make speed`) | 2.99 s of CPU a clock here, 1.02 of b6031db's in the same run, 1.00 of its Newton iterations | doc/simulation_time.md |
+| sdm_dc at tt against commit b6031db, side by side (`make speed`) | 3.47 s of CPU a clock here on 2026-12-22 with the sine record beside it (2.99 s the night before on the idle machine), 1.03 of b6031db's CPU in the same run and 1.00 of its Newton iterations | doc/simulation_time.md |
 
 ## Running it
 

@@ -79,7 +79,58 @@ Every row of the specification and every row of the project's own is below, at e
 - extracted is ota1's extracted layout in its bench;
 - schematic is a cell's schematic with its wire loads.
 
+A cell reads n/a where the row runs at tt alone, for the reason its limits give, and "not run" where a mismatch row runs its samples at tt only.
+
 <!-- rows: written by scripts/datasheet_table.py -->
+**reuna_trim**
+
+Run: CI run of commit 6aff6c6 (.ci/run on a fresh clone with an empty HOME, 2026-12-22, 57 minutes on 8 cores beside the sine record).
+
+| row | what | limit | unit | tt | ss_cold | ff_hot | source | state |
+|---|---|---|---|---|---|---|---|---|
+| conversion_track | whole transistor modulator, clock generator included, with a -6 dBFS 20 kHz sine: ones in each of two 128-clock windows (the sine's half periods) minus the ideal count for the window's mean input, the window with the largest error | -4 to 4 | counts | -0.37 (+3.63) | n/a | n/a | transistors | met |
+| power | supply power of the whole modulator in transient over the tracking record, with bias, trim DAC and clock generator | <= 1.2 | mW | 0.5788 (+0.621) | n/a | n/a | transistors | met |
+| agreement | ones in 256 clocks, transistors minus model, at a DC differential input of vdiff volts | -4 to 4 | counts | -1 (+3) | -1 (+3) | -1 (+3) | transistors and model | met |
+| conversion_dc | ones in 256 clocks of the whole transistor modulator at +0.25 V differential DC, minus the ideal 192 | -4 to 4 | counts | 0 (+4) | 0 (+4) | 0 (+4) | transistors and model | met |
+| ota1_gain | first OTA DC gain, measured in transient with both SC CMFB loops clocked | >= 66 | dB | 70.73 (+4.73) | 71.93 (+5.93) | 68.96 (+2.96) | extracted | met |
+| ota1_pm | first OTA phase margin at the integrator load | >= 55 | deg | 69.57 (+14.6) | 73.66 (+18.7) | 62.4 (+7.4) | extracted | met |
+| ota1_settle | 0.4 V differential output step in the first integrator, settled to 0.1% | <= 80 | ns | 59.51 (+20.5) | 64.16 (+15.8) | 48.95 (+31.1) | extracted | met |
+| sndr | SNDR in 20 kHz at -6 dBFS | >= 78 | dB | 80.57 (+2.57) | 80.57 (+2.57) | 80.48 (+2.48) | model | met |
+| sndr_stretch | stretch SNDR in 20 kHz at -6 dBFS | >= 84 | dB | 80.57 (-3.43) | 80.57 (-3.43) | 80.48 (-3.52) | model | stretch, missed |
+| offset_after_cal | magnitude of the input-referred offset after power-up calibration | <= 1 | mV | 0.5256 (+0.474) | 0.4858 (+0.514) | 0.5793 (+0.421) | model, offset from extracted ota1 | met |
+| cal_clocks | clocks from reset release to a held trim code | <= 32768 | clocks | 29184 (+3580) | 29184 (+3580) | 29184 (+3580) | model, offset from extracted ota1 | met |
+| offset_before_cal | input-referred offset before calibration, reported | reported | mV | -0.21 to 1.323 | -0.204 to 1.218 | -0.2655 to 1.407 | model, offset from extracted ota1 | reported |
+| ota2_pm | second OTA phase margin at the integrator load | >= 55 | deg | 91.39 (+36.4) | 91.46 (+36.5) | 91.36 (+36.4) | schematic | met |
+| ota1_cm | clocks for both first-OTA CMFB loops to return within 5 mV after a 0.1 V common-mode kick | <= 16 | clocks | 1 (+15) | 0 (+16) | 1 (+15) | extracted | met |
+| ota2_cm | clocks for the second-OTA CMFB loop to return within 5 mV after a 0.1 V common-mode kick | <= 16 | clocks | 4 (+12) | 3 (+13) | 5 (+11) | schematic | met |
+| bias_startup | time from the supply reaching vdd to the reference current settling within 5% of its final value, for supply ramps of ramp_us | <= 5 | us | 0 (+5) | 0.181 (+4.82) | 0 (+5) | schematic | met |
+| cal_bench | failed checks of the self-checking calibration bench around the model | <= 0 |  | 0 (+0) | n/a | n/a | RTL on the model | met |
+| cal_reset | outputs of the calibration logic that are unknown after reset | <= 0 |  | 0 (+0) | n/a | n/a | RTL | met |
+| cal_route | violations after detailed routing of the calibration logic in the kit's OpenROAD flow | <= 0 |  | 0 (+0) | n/a | n/a | routed logic | met |
+| cal_setup | worst setup slack of the routed calibration logic at the slow and fast corners, 5% derate | >= 0 | ns | 151.8 (+152) | n/a | n/a | routed logic | met |
+| cal_hold | worst hold slack of the routed calibration logic at the slow and fast corners, 5% derate | >= 0 | ns | 0.0957 (+0.0957) | n/a | n/a | routed logic | met |
+| y1_swing | peak differential y1 over the two counted windows of the tracking run | <= 0.55 | V | 0.4618 (+0.0882) | n/a | n/a | transistors | met |
+| y2_swing | peak differential y2 over the two counted windows of the tracking run | <= 0.2 | V | 0.153 (+0.047) | n/a | n/a | transistors | met |
+| sin_pulses_cal_high | clocks in which SIN pulses while the latched CAL is high, plus clocks in which it fails to pulse while CAL is low, over 13 clocks of a CAL pattern of three clocks high and three low | <= 0 | clocks | 0 (+0) | 0 (+0) | 0 (+0) | schematic | met |
+| scal_pulses_cal_low | clocks in which SCAL pulses while the latched CAL is low, plus clocks in which it fails to pulse while CAL is high, over the same 13 clocks | <= 0 | clocks | 0 (+0) | 0 (+0) | 0 (+0) | schematic | met |
+| trim_range | smaller of the offset shifts at trim codes 0 and 63, input-referred, from mid-scale | >= 20 | mV | 24.12 (+4.12) | 23.32 (+3.32) | 24.46 (+4.46) | extracted | met |
+| trim_step_low | smallest input-referred trim step over all 63 code steps | >= 0.65 | mV | 0.7613 (+0.111) | 0.7341 (+0.0841) | 0.7736 (+0.124) | extracted | met |
+| trim_step_high | largest input-referred trim step over all 63 code steps | <= 0.86 | mV | 0.7746 (+0.0854) | 0.7517 (+0.108) | 0.7836 (+0.0764) | extracted | met |
+| comp_decision | strobe edge to a settled bit, 1 mV differential input, both signs | <= 10 | ns | 0.6768 (+9.32) | 1.07 (+8.93) | 0.4231 (+9.58) | schematic | met |
+| comp_offset | input-referred comparator offset, fixed-seed mismatch | -10 to 10 | mV | -3.914 (+6.09) | not run | not run | schematic | met |
+| bootsw_ron | largest on-resistance of the bootstrapped switch over inputs of 0.3 to 0.9 V | <= 400 | ohm | 193.4 (+207) | 245.6 (+154) | 164.7 (+235) | schematic | met |
+| tg_ron | largest on-resistance of the long-channel transmission gates of the second integrator and the CMFB over 0.33 to 0.87 V | <= 20 | kohm | 11.5 (+8.5) | 17.64 (+2.36) | 7.965 (+12) | schematic | met |
+| clkgen_nonoverlap | smallest gap between the two phases, at the 0.6 V crossings | >= 1 | ns | 1.603 (+0.603) | 1.611 (+0.611) | 1.518 (+0.518) | schematic | met |
+| ota1_thermal | input-referred differential thermal noise density at 1 MHz, estimate from .noise | <= 12 | nV/rtHz | 12.15 (-0.145) | 10.3 (+1.7) | 13.21 (-1.21) | extracted | pending |
+| ota1_flicker | input-referred differential flicker noise in 20 kHz above the thermal floor, estimate from .noise | <= 4.5 | uV | 8.118 (-3.62) | 7.282 (-2.78) | 8.716 (-4.22) | extracted | pending |
+
+**ota1**
+
+Run: CI run of commit 6aff6c6 (.ci/run on a fresh clone with an empty HOME, 2026-12-22, 57 minutes on 8 cores beside the sine record).
+
+| row | what | limit | unit | tt | ss_cold | ff_hot | source | state |
+|---|---|---|---|---|---|---|---|---|
+| ota1_settle | 0.4 V differential output step in the first integrator, settled to 0.1%, on the extracted layout | <= 80 | ns | 59.51 (+20.5) | 64.16 (+15.8) | 48.95 (+31.1) | extracted | met |
 <!-- end of rows -->
 
 ## Rows not met
@@ -156,4 +207,16 @@ Both convert runs ran two at a time beside other simulations.
 
 ## Simulation cost
 
-<!-- cost -->
+Every figure of the performance table comes from one CI run, `make check` under .ci/run on a fresh clone with an empty HOME. On this machine (8 cores, AMD EPYC) the run of commit 6aff6c6 took 57 minutes, with the transistor sine record holding one core beside it. The runs took 388 minutes of CPU, one thread each.
+
+| runs | what | longest (min) | CPU (min) |
+|---|---|---|---|
+| 9 | model_agree, the whole modulator at -0.25, 0 and +0.25 V at each corner, then the model | 20.6 | 180 |
+| 1 | sdm_track, the whole modulator with a -6 dBFS 20 kHz sine at tt | 20.1 | 20 |
+| 120 | model_offset, 40 mismatched first integrators at each corner, then the model with the logic | 1.3 | 135 |
+| 3 | model_sndr, the model's block runs and 65536-clock records | 2.4 | 7 |
+| 1 | cal_flow, the calibration logic through OpenROAD | 2.8 | 3 |
+| 69 | block benches and logic benches, ota1's own configuration included | 4.3 | 42 |
+| 5 | planted faults, each rerunning its row in a copy of the project | 8.5 for all four of the modulator | not counted |
+
+`make speed` on the same machine and day, with the sine record beside it, measured 3.47 s of CPU a clock of the whole modulator at tt (554 accepted time points and 2330 Newton iterations a clock). The whole-modulator runs set the time. Runs too long for CI are make targets whose results are recorded in doc/ (the table above of whole-circuit runs, doc/sine_record.md, doc/mismatch.md, doc/crossings.md). The time of every bench is in doc/simulation_time.md.

@@ -191,6 +191,36 @@ The lever on the device count was measured and not taken. Transmission gates in 
 
 The tables give wall minutes, from each run's deck or command to the end of its log, made by `python3 scripts/bench_times.py build/signoff/reuna_trim build/signoff/ota1` in the clone of each CI run. The whole-modulator runs set CI's time.
 
+The .ci/run on a fresh clone of commit 6aff6c6 (2026-12-22, 57 minutes on 8 cores, AMD EPYC, empty HOME) added the calibration logic's flow (cal_flow) and two planted faults, the circuit fault of the model (three model_sndr runs) and the short count window (one cal_tb run). The transistor sine record (`make sine`) ran beside it on one core the whole time, so the whole-modulator runs shared seven cores. The spec check took 2913 s and the planted faults 507 s. The runs took 388 minutes of CPU in all.
+
+| configuration | bench | runs | longest (min) | sum (min) |
+|---|---|---|---|---|
+| reuna_trim | model_agree | 9 | 20.6 | 180.4 |
+| reuna_trim | sdm_track | 1 | 20.1 | 20.1 |
+| reuna_trim | ota1_ac | 3 | 4.3 | 12.8 |
+| reuna_trim | cal_flow | 1 | 2.8 | 2.8 |
+| reuna_trim | model_sndr | 3 | 2.4 | 7.0 |
+| ota1 | ota1_settle | 3 | 2.0 | 5.6 |
+| reuna_trim | trim_sweep | 3 | 1.8 | 5.1 |
+| reuna_trim | ota1_cm | 3 | 1.5 | 4.1 |
+| reuna_trim | model_offset | 120 | 1.3 | 135.1 |
+| reuna_trim | ota1_gain | 3 | 1.1 | 3.1 |
+| reuna_trim | ota1_settle | 3 | 0.9 | 2.5 |
+| reuna_trim | ota2_ac | 3 | 0.5 | 1.5 |
+| reuna_trim | clkgen_tb | 3 | 0.3 | 0.8 |
+| reuna_trim | comp_tb | 23 | 0.3 | 5.3 |
+| reuna_trim | ota2_cm | 3 | 0.2 | 0.7 |
+| reuna_trim | cal_tb | 1 | 0.2 | 0.2 |
+| reuna_trim | bootsw_tb | 3 | 0.2 | 0.5 |
+| reuna_trim | bias_start | 6 | 0.0 | 0.2 |
+| reuna_trim | cal_reset | 1 | 0.0 | 0.0 |
+| reuna_trim | ota1_noise | 3 | 0.0 | 0.0 |
+| reuna_trim | tg_tb | 3 | 0.0 | 0.0 |
+
+`make speed` right after that run, with the sine record still beside it, gave 3.47 s of CPU a clock for the work tree and 3.38 s for b6031db (1.03 of its CPU, 1.02 of its accepted points, 1.00 of its Newton iterations), against 2.99 and 2.93 s on the idle machine the night before. 8 of the 40 bits differ between the two sides, from clock 2 on, as they may for two different circuits.
+
+The longest model_agree run took 20.6 minutes against 17.5 in the run of d6ee476, and sdm_track 20.1 against 14.9, because the sine record held one core and the ten long runs made a second wave on seven. Without the record beside it, this CI would take the 37 to 39 minutes of the runs below plus the share of the two new planted faults in the 507 s that all four took, about 45 minutes. cal_flow runs beside the long runs and adds no time. This is an estimate, not a run.
+
 The .ci/run on a fresh clone of commit d6ee476 (2026-12-22, 39 minutes on 8 cores, AMD EPYC, with an empty HOME and no other run on the machine, CPU a clock 2.99 s in `make speed`) gave the table below. The nine model_agree runs and sdm_track start first, because their rows come first in the limits file, and the 120 model_offset samples and the block benches fill the cores around them. The ota1 configuration ran beside the modulator's.
 
 | configuration | bench | runs | longest (min) | sum (min) |
