@@ -1,6 +1,6 @@
 # reuna-trim datasheet
 
-reuna-trim is a second-order switched-capacitor sigma-delta modulator for the general-purpose ADC of a microcontroller on IHP SG13G2. It converts a 20 kHz band at a 5.12 MHz clock (OSR 128) into a single-bit stream, with 78 dB SNDR at -6 dBFS. At power-up it trims the offset of its first integrator to under 1 mV: its calibration logic shorts the input to common mode, searches a 6-bit trim code bit by bit and then holds it. A decimation filter is not part of the IP.
+reuna-trim is a second-order switched-capacitor sigma-delta modulator for the general-purpose ADC of a microcontroller on IHP SG13G2. It converts a 20 kHz band at a 5.12 MHz clock (OSR 128) into a single-bit stream, with at least 78 dB SNDR at -6 dBFS. At power-up it trims the offset of its first integrator to under 1 mV: its calibration logic shorts the input to common mode, searches a 6-bit trim code bit by bit and then holds it. A decimation filter is not part of the IP.
 
 Every analog device is an sg13_lv transistor, a cap_cmim or an rppd. ota1 is drawn in Magic and every figure of ota1 and of the whole modulator uses its extracted netlist. The other analog cells are schematics with estimated wire loads, and the calibration logic is placed and routed in the kit's OpenROAD flow.
 
@@ -53,7 +53,7 @@ The calibration logic (rtl/cal_ctrl.sv):
 | clk | input | the modulator's CLK |
 | rst_n | input | active-low reset, and a new calibration on release |
 | d | input | the modulator's D |
-| cal | output | drives CAL, high from reset until the code is held |
+| cal | output | drives CAL, low in reset, high from the first clock after reset release until the code is held |
 | trim[5:0] | output | drives TRIM5..TRIM0, 32 during reset |
 
 ## Operating conditions
@@ -65,10 +65,10 @@ The calibration logic (rtl/cal_ctrl.sv):
 | clock | | 5.12 | | MHz |
 | signal band | | 20 | | kHz |
 | reference VREFP - VREFN | | 0.5 | | V |
-| input, differential peak | | | 0.5 | V |
+| input, differential peak (full scale 0.5 V) | | | 0.47 | V |
 | calibration time from reset release | | 29184 | 32768 | clocks |
 
-The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss process, 1.14 V, -40 C, worst-case R and C) and ff_hot (ff process, 1.32 V, 85 C, best-case R and C).
+The largest input at which the model stays stable is -0.5 dBFS (0.47 V) at every corner. The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss process, 1.14 V, -40 C, worst-case R and C) and ff_hot (ff process, 1.32 V, 85 C, best-case R and C).
 
 ## Performance
 
@@ -160,7 +160,7 @@ Only ota1 and the calibration logic have layouts. The area of every other block 
 | cal_ctrl | 626 cells, 58 flip-flops | | 24326 | routed core, 9001 um2 of cells |
 | total | | | about 76900 | |
 
-The calibration logic's core is placed at 30 % utilisation, as the flow's settings that served on this machine give it, so its cells alone would fit in about 12000 um2. The routed block, with its rings, is 192.3 um square (`make flow`, 2026-12-22).
+The calibration logic's core is placed at 30 % utilisation (CORE_UTILIZATION in its flow settings), so a denser floorplan would hold its 9001 um2 of cells in about half the core. The routed block, with its rings, is 192.3 um square (`make flow`, 2026-12-22).
 
 ## Power
 
