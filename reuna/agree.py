@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .bitstream import TraceError, load_trace, sample_bits
-from .ngspice import SimulationError, run_deck, signoff_files
+from .ngspice import SimulationError, run_with_retry, signoff_files
 
 PERIOD = 195.3125e-9
 TCLK = 1.5e-6          # first clock edge, after the supply ramp
@@ -13,7 +13,6 @@ WARM_UP = 8            # clocks for both common-mode loops at ss_cold
 COUNTED = 256
 FULL_SCALE = 0.5       # differential peak, V
 TRIM_CODE = 32
-RETRY_STEP = 0.5e-9    # maximum step of the one run again after a stop, half the deck's 1 ns
 
 
 def ideal_ones(vdiff, count=COUNTED):
@@ -62,19 +61,7 @@ quit
 
 def transistor_ones(vdiff, folder, root):
     """Ones in the counted clocks, and how many runs stopped on the way."""
-    stops = 0
-    try:
-        run_deck(folder, "sdm_agree", modulator_deck(vdiff, root), minutes=100)
-    except SimulationError as error:
-        # ngspice can stop a run with "timestep too small" where a rejected step restarts from
-        # an overflowed iterate. The run is made once more with a shorter maximum step, which
-        # moves every time point, and a second stop fails the command.
-        if "timestep too small" not in str(error):
-            raise
-        print(f"stop: {error}; running again with a {RETRY_STEP * 1e9:g} ns maximum step", file=sys.stderr)
-        stops = 1
-        (Path(folder) / "d.txt").unlink(missing_ok=True)
-        run_deck(folder, "sdm_agree_retry", modulator_deck(vdiff, root, RETRY_STEP), minutes=100)
+    stops = run_with_retry(folder, "sdm_agree", lambda step: modulator_deck(vdiff, root, step), ["d.txt"], 100)
     time, value = load_trace(Path(folder) / "d.txt")
     # each bit is read three quarters into its clock, after the latch has settled
     start = TCLK + (WARM_UP + 0.75) * PERIOD

@@ -3,7 +3,10 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
+
+RETRY_STEP = 0.5e-9    # maximum step of the one run again after a stop, half the decks' 1 ns
 
 
 class SimulationError(RuntimeError):
@@ -50,3 +53,23 @@ def run_deck(folder, name, text, minutes):
         if marker in result.stdout or marker in result.stderr:
             raise SimulationError(f"{deck}: '{marker}' in {log}")
     return log.read_text()
+
+
+def run_with_retry(folder, name, deck_for, outputs, minutes):
+    """Run deck_for(None), and after a solver stop deck_for(RETRY_STEP) once; return the stops.
+
+    ngspice can stop a modulator run with "timestep too small" where a rejected step restarts
+    from an overflowed iterate. The shorter maximum step moves every time point, and a second
+    stop fails the run.
+    """
+    try:
+        run_deck(folder, name, deck_for(None), minutes)
+        return 0
+    except SimulationError as error:
+        if "timestep too small" not in str(error):
+            raise
+        print(f"stop: {error}; running again with a {RETRY_STEP * 1e9:g} ns maximum step", file=sys.stderr)
+    for output in outputs:
+        (Path(folder) / output).unlink(missing_ok=True)
+    run_deck(folder, f"{name}_retry", deck_for(RETRY_STEP), minutes)
+    return 1

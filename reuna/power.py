@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .agree import PERIOD, RETRY_STEP, TCLK, WARM_UP, dc_inputs
+from .agree import PERIOD, TCLK, WARM_UP, dc_inputs
 from .bitstream import TraceError, sample_bits
-from .ngspice import SimulationError, run_deck, signoff_files
+from .ngspice import SimulationError, run_with_retry, signoff_files
 
 SUPPLIES = ("vdda", "vddd")
 # ota1's supply current is still about 10 % high at the end of the warm-up and takes some
@@ -208,19 +208,8 @@ def report(parts, total):
 
 def simulate(folder, root):
     """Named columns of the run, and how many runs stopped on the way."""
-    deck, pairs = power_deck(root)
-    stops = 0
-    try:
-        run_deck(folder, "sdm_power", deck, minutes=60)
-    except SimulationError as error:
-        # the same one retry as the agreement bench, for the same solver stop
-        if "timestep too small" not in str(error):
-            raise
-        print(f"stop: {error}; running again with a {RETRY_STEP * 1e9:g} ns maximum step", file=sys.stderr)
-        stops = 1
-        (Path(folder) / "supply.txt").unlink(missing_ok=True)
-        deck, pairs = power_deck(root, RETRY_STEP)
-        run_deck(folder, "sdm_power_retry", deck, minutes=60)
+    pairs = power_deck(root)[1]
+    stops = run_with_retry(folder, "sdm_power", lambda step: power_deck(root, step)[0], ["supply.txt"], 60)
     columns = load_columns(Path(folder) / "supply.txt")
     if "v(d)" not in columns:
         raise TraceError("supply.txt holds no v(d)")

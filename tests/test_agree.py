@@ -1,6 +1,6 @@
 import pytest
 
-from reuna import agree
+from reuna import agree, ngspice
 from reuna.ngspice import SimulationError, signoff_files
 
 
@@ -74,7 +74,7 @@ def test_a_stopped_run_is_made_again_with_a_shorter_step(monkeypatch, tmp_path):
         high_trace(folder)
         return ""
 
-    monkeypatch.setattr(agree, "run_deck", run)
+    monkeypatch.setattr(ngspice, "run_deck", run)
     ones, stops = agree.transistor_ones(0.5, tmp_path / "run", root)
     assert (ones, stops) == (256, 1)
     assert " 0 5e-10\n" in decks[1] and " 0 5e-10\n" not in decks[0]
@@ -86,13 +86,13 @@ def test_a_second_stop_or_another_failure_fails(monkeypatch, tmp_path):
     def stopping(folder, name, text, minutes):
         raise SimulationError(f"{name}.sp: 'timestep too small' in {name}.log")
 
-    monkeypatch.setattr(agree, "run_deck", stopping)
+    monkeypatch.setattr(ngspice, "run_deck", stopping)
     with pytest.raises(SimulationError, match="sdm_agree_retry"):
         agree.transistor_ones(0.25, tmp_path / "run", root)
 
     def crashing(folder, name, text, minutes):
         raise SimulationError(f"{name}.sp: ngspice exited with 1")
 
-    monkeypatch.setattr(agree, "run_deck", crashing)
+    monkeypatch.setattr(ngspice, "run_deck", crashing)
     with pytest.raises(SimulationError, match="exited"):
         agree.transistor_ones(0.25, tmp_path / "run", root)
