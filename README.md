@@ -44,7 +44,7 @@ Figures from runs outside CI, each recorded in doc/ with the command that made i
 
 | what | result | record |
 |---|---|---|
-| transistor sine record, 4096 clocks at tt (`make sine`) | <!-- sine readme --> | doc/sine_record.md |
+| transistor sine record, 4096 clocks at tt (`make sine`) | 82.99 dB in 20 kHz at -6 dBFS, 4.24 h of CPU in 16 segments (3.67 s a clock), 2026-12-22 | doc/sine_record.md |
 | restart of the sine record, 64 clocks whole and in two segments (`make sine-split`) | the same 64 bits, y1 within 1.4 uV after the seam | doc/sine_record.md |
 | sdm_dc at ss_cold and ff_hot (`make convert CORNER=...`, 8 + 256 clocks) | 192 ones at both, 0 counts of error, 0.462 and 0.791 mW | doc/datasheet.md |
 | each block's shortest bench at the crossings (`make crossings`) | every row met | doc/crossings.md |

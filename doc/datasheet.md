@@ -201,7 +201,7 @@ Each plot is drawn by a committed script from a run at tt on 2026-12-22. `make p
 |---|---|---|---|---|
 | `make convert CORNER=ss_cold` (sdm_dc, +0.25 V), 2026-12-22, commit 6b74b90 | ss_cold | 8 + 256 | 192 ones, 0 counts of error, 0.462 mW | 16.5 min |
 | `make convert CORNER=ff_hot` (sdm_dc, +0.25 V), 2026-12-22, commit 6b74b90 | ff_hot | 8 + 256 | 192 ones, 0 counts of error, 0.791 mW | 16.2 min |
-| `make sine`, -6 dBFS at 6.25 kHz | tt | 64 + 4096 | <!-- sine --> | |
+| `make sine`, -6 dBFS at 6.25 kHz, 2026-12-22, commit 993efb4 | tt | 64 + 4096 | 82.99 dB in 20 kHz, SNDR of quantization and distortion (devices noiseless in transient) | 4.24 h of CPU, 4.3 h of wall time in 16 restartable segments |
 
 Both convert runs ran two at a time beside other simulations.
 

@@ -33,3 +33,6 @@ Each row is one finished record. CPU is ngspice's transient time summed over the
 
 | date | commit | SNDR | CPU | CPU a clock | points a clock | iterations a clock | machine |
 |---|---|---|---|---|---|---|---|
+| 2026-12-22 | 993efb4 | 82.99 dB | 4.24 h | 3.67 s | 560 | 2360 | AMD EPYC, 8 cores |
+
+The record of 2026-12-22 ran from 02:28 to 06:44 on this machine, one segment after another, about 15 minutes each, with the CI run of commit 6aff6c6 beside it for its first 60 minutes. Its decks were written by the tree of commit 56105be. `make sine` at commit 993efb4 found every segment's key unchanged and kept all 16, so the row names that commit. The model gives 80.57 to 82.59 dB at -6 dBFS over its three tones at tt. The transistor record holds no device noise, while the model's figure carries the estimated kT/C and OTA noise, and its 4096 clocks give only 16 bins in the band.
