@@ -19,16 +19,20 @@ def ideal_ones(vdiff, count=COUNTED):
     return count * (1 + vdiff / FULL_SCALE) / 2
 
 
+def trim_sources(code=TRIM_CODE):
+    """Sources that put the trim code on the TRIM pins, TRIM5 first."""
+    bits = [(code >> bit) & 1 for bit in range(5, -1, -1)]
+    return "\n".join(f"Vt{5 - index} t{5 - index}_s 0 {'{vddd}' if level else 0}"
+                     for index, level in enumerate(bits))
+
+
 def dc_inputs(vdiff, code=TRIM_CODE):
     """Sources of a DC input with CAL low and the trim code on the pins."""
-    bits = [(code >> bit) & 1 for bit in range(5, -1, -1)]
-    trim = "\n".join(f"Vt{5 - index} t{5 - index}_s 0 {'{vddd}' if level else 0}"
-                      for index, level in enumerate(bits))
     return f"""* INPUT, CAL LOW, TRIM CODE {code}
 Vinp inp_s 0 {0.6 + vdiff / 2:g}
 Vinn inn_s 0 {0.6 - vdiff / 2:g}
 Vcal cal_s 0 0
-{trim}
+{trim_sources(code)}
 """
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .agree import trim_sources
 from .bitstream import TraceError, load_trace, sample_bits
 from .ngspice import SimulationError, run_deck, signoff_files
 from .spectrum import bits_to_levels, sndr_db
@@ -70,9 +71,6 @@ def surroundings(resumed):
 def deck(record, index, header, netlist, initial):
     start, stop = record.start(index), record.end(index)
     phase = (360.0 * record.tone * start) % 360.0
-    code = [(TRIM_CODE >> bit) & 1 for bit in range(5, -1, -1)]
-    trim = "\n".join(f"Vt{5 - position} t{5 - position}_s 0 {'{vddd}' if level else 0}"
-                     for position, level in enumerate(code))
     peak = record.amplitude / 2
     return f"""reuna-trim modulator sine record, segment {index + 1} of {record.segments}
 .include {header}
@@ -82,7 +80,7 @@ def deck(record, index, header, netlist, initial):
 Vinp inp_s 0 SIN(0.6 {peak:g} {record.tone:g} 0 0 {phase:.12g})
 Vinn inn_s 0 SIN(0.6 {-peak:g} {record.tone:g} 0 0 {phase:.12g})
 Vcal cal_s 0 0
-{trim}
+{trim_sources(TRIM_CODE)}
 
 * STATE AT THE SEGMENT'S START
 {initial}

@@ -7,7 +7,6 @@ import datetime
 import io
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +17,9 @@ sys.path.insert(0, str(ROOT))
 
 from reuna.model import BAND_HZ, CLOCK_HZ, RECORD, SPECTRUM_BITS, parse_figures  # noqa: E402
 from reuna.spectrum import bits_to_levels, power_spectrum, sndr_db  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "scripts"))
+from datasheet_table import specs  # noqa: E402
 
 DATASHEET = ROOT / "build" / "datasheet"
 SPECTRUM_BIN = 77
@@ -78,11 +80,9 @@ def ota1_source(folder):
 
 
 def limit(config, row, key):
-    for path in ("signoff/reuna_trim.limits.toml", config):
-        with open(ROOT / path, "rb") as handle:
-            for spec in tomllib.load(handle).get("spec", []):
-                if spec["name"] == row and key in spec:
-                    return float(spec[key])
+    for spec in specs(ROOT / config):
+        if spec["name"] == row and key in spec:
+            return float(spec[key])
     raise PlotError(f"no {key} for row {row}")
 
 
