@@ -115,6 +115,7 @@ The model (model/sdm_model.sv, reuna/model.py), the calibration logic (rtl/cal_c
 The calibration logic went through the kit's OpenROAD flow, and the sine record, the power split and the area estimate were built on 2026-12-22. Figures come from `signoff sim` runs of one bench at one corner on this machine.
 
 - **The routed logic meets hold at the fast corner by only 0.096 ns**, close to the flow's hold repair margin of 0.1 ns (HOLD_SLACK_MARGIN), for which the clock-tree stage added 75 hold buffers. The slow corner has 0.51 ns of hold slack and 151.8 ns of setup slack. Nothing was changed, because the repair target is what sets the figure.
+- **Two `make convert` runs started together broke the second one**, which read build/layout/ota1.gds while the first was drawing it again ("Unexpected end-of-file" in KLayout), because `layout` is a phony target that every convert rebuilds. Fix: the second run was started after the first had finished its extraction, and each convert writes into its own folder (build/convert/BENCH_CORNER). The extraction is byte for byte the same on every rebuild, so runs that are already going are not disturbed.
 - **The sine record's first segments stopped at once** with "unknown subckt" for bias, because a command bench gets only the cells it names in its netlist. Fix: both sine benches name the seven cells, as model_agree does.
 - **A restart from `.ic` lines needs the nodes that sources drive left out**, or the operating point would hold a source's node twice. The restart deck drops every node ending in _s and the two supplies, and the split run showed y1 within 1 uV of the unbroken run after the seam.
 - **The power split first read 0.587 mW**, 1.4 % over sdm_track's figure, because it counted the 32 clocks right after the 8-clock warm-up, while ota1's supply current was still about 10 % high (502 uW at clocks 8 to 11 against 457 uW settled). Fix: the power run counts from clock 32. sdm_track and model_agree count from clock 8. Their power figure moves by about 1 uW, and the agreement row's counts were not checked against a longer warm-up.
