@@ -1,4 +1,5 @@
 # Worst slack of the routed logic at the slow and fast corners, with the flow's one RC model at both
+# and the SDC's 5 % derate
 set results $::env(CAL_FLOW_RESULTS)
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
 
@@ -10,8 +11,6 @@ read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
 read_sdc [file join [file dirname [info script]] cal_ctrl.sdc]
 set_propagated_clock [all_clocks]
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
 
 # SLACK PER CORNER
 foreach corner {slow fast} {
