@@ -2,9 +2,13 @@ CELLS := bias bootsw clkgen comp ota1 ota2 trimdac
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
+# Drawn cells: each has a Magic script layout/CELL.tcl and its own analog configuration
+# (layout/draw.tcl holds the drawing helpers that the scripts share)
+DRAWN := $(filter-out draw,$(sort $(basename $(notdir $(wildcard layout/*.tcl)))))
+
 LVS := $(CELLS:%=build/lvs/%.spice)
-# ota1 is simulated from its extracted layout (make extracted), so it has no wire-load netlist
-SIM := $(filter-out build/sim/ota1.spice,$(CELLS:%=build/sim/%.spice))
+# Drawn cells are simulated from their extracted layouts (make extracted), so they have no wire-load netlist
+SIM := $(filter-out $(DRAWN:%=build/sim/%.spice),$(CELLS:%=build/sim/%.spice))
 
 .PHONY: all netlists setup test check convert sine sine-split flow power area plots crossings offset drift clean
 all: netlists
@@ -55,9 +59,11 @@ convert: setup netlists extracted
 sine: setup netlists extracted
 	$(PYTHON) scripts/sine_record.py
 
-# The calibration logic through the kit's OpenROAD flow, into build/cal_flow
+# The calibration logic and the decimation filter through the kit's OpenROAD flow, into
+# build/cal_ctrl_flow and build/decim_flow
 flow: setup
-	$(PYTHON) -m reuna.cal_flow
+	$(PYTHON) -m reuna.flow cal_ctrl
+	$(PYTHON) -m reuna.flow decim
 
 # Supply power of each block of the modulator at one corner (CORNER=tt unless given)
 power: setup netlists extracted
@@ -98,24 +104,30 @@ drift: setup netlists extracted
 clean:
 	rm -rf build
 
-# LAYOUT OF OTA1
+# LAYOUT OF THE DRAWN CELLS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout extracted layout-png
 
+layout: $(DRAWN:%=build/layout/%.gds)
+
+extracted: $(DRAWN:%=build/extracted/%_folded.spice)
+
 # Magic reads its script from stdin after an error, so stdin is closed to end it
-layout:
+build/layout/%.gds: layout/%.tcl layout/extblock.py FORCE
 	mkdir -p build/layout
-	rm -f build/layout/ota1.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl < /dev/null > build/layout/ota1.log 2>&1
-	@test -s build/layout/ota1.gds || { tail -20 build/layout/ota1.log; echo "Magic wrote no layout for ota1"; exit 1; }
-	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/ota1.gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "Magic wrote no layout for $*"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 # Magic's own extraction (no project netlist), then one device per finger group
-extracted: layout build/lvs/ota1.spice
-	signoff extract signoff/ota1.toml ota1 -D folded= --out build/signoff/extract
-	$(PYTHON) scripts/fold_extracted.py build/extracted/ota1.spice build/extracted/ota1_folded.spice
+build/extracted/%_folded.spice: build/layout/%.gds build/lvs/%.spice FORCE
+	signoff extract signoff/$*.toml $* -D folded= --out build/signoff/extract_$*
+	$(PYTHON) scripts/fold_extracted.py build/extracted/$*.spice $@
+
+FORCE:
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/ota1.gds doc/ota1_layout.png

@@ -27,8 +27,8 @@ export CTS_BUF_DISTANCE = 100
 
 # ROUTING
 # The platform's tracks miss the cell grid, which makes detailed routing slow.
-export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
-export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
+export MAKE_TRACKS = $(FLOW_DIR)../common/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)../common/fastroute.tcl
 
 # The platform's decap cells are left out of the fill.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

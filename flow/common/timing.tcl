@@ -1,6 +1,6 @@
 # Worst slack of the routed logic at the slow and fast corners, with the flow's one RC model at both
 # and the SDC's 5 % derate
-set results $::env(CAL_FLOW_RESULTS)
+set results $::env(FLOW_RESULTS)
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
 
 define_corners slow fast
@@ -9,7 +9,7 @@ read_liberty -corner fast $platform/sg13g2_stdcell_fast_1p32V_m40C.lib
 read_db $results/6_final.odb
 read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
-read_sdc [file join [file dirname [info script]] cal_ctrl.sdc]
+read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
 # SLACK PER CORNER

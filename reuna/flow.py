@@ -9,7 +9,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FLOW = ROOT / "flow" / "cal_ctrl"
+FLOWS = ROOT / "flow"
+DESIGNS = ["cal_ctrl", "decim"]
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 CORNERS = ["slow", "fast"]
 SIZE_NAMES = ["cells", "cell_area_um2", "registers"]
@@ -20,20 +21,20 @@ class FlowError(RuntimeError):
     """A flow step that failed or left out a report."""
 
 
-def run_flow(flow_home, work):
+def run_flow(design, flow_home, work):
     # Stale results would let make skip a stage, so every run starts empty
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     log = work / "make.log"
-    command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+    command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOWS / design / 'config.mk'}",
                f"WORK_HOME={work}", "NUM_CORES=2"] + STAGES
     with open(log, "w") as output:
         result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)
     if result.returncode != 0:
         raise FlowError(f"make exited with {result.returncode}, see {log}")
-    design = Path("ihp-sg13g2", "cal_ctrl", "base")
-    return work / "results" / design, work / "logs" / design
+    folder = Path("ihp-sg13g2", design, "base")
+    return work / "results" / folder, work / "logs" / folder
 
 
 def route_violations(logs):
@@ -47,13 +48,13 @@ def route_violations(logs):
     return value
 
 
-def read_timing(results, work):
+def read_timing(design, results, work):
     for name in ["6_final.odb", "6_final.spef"]:
         if not (results / name).is_file():
             raise FlowError(f"the flow wrote no {results / name}")
     log = work / "timing.log"
-    environment = dict(os.environ, CAL_FLOW_RESULTS=str(results))
-    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "timing.tcl")],
+    environment = dict(os.environ, FLOW_RESULTS=str(results), FLOW_SDC=str(FLOWS / design / f"{design}.sdc"))
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOWS / "common" / "timing.tcl")],
                             capture_output=True, text=True, env=environment, stdin=subprocess.DEVNULL)
     text = result.stdout + result.stderr
     log.write_text(text)
@@ -80,18 +81,23 @@ def read_timing(results, work):
     return figures
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in DESIGNS:
+        print(f"usage: python3 -m reuna.flow {{{'|'.join(DESIGNS)}}}", file=sys.stderr)
+        return 2
+    design = argv[0]
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         print("error: FLOW_HOME does not hold the OpenROAD flow", file=sys.stderr)
         return 1
-    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "cal_flow")).resolve() / "flow"
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / f"{design}_flow")).resolve() / "flow"
 
     start = time.monotonic()
     try:
-        results, logs = run_flow(Path(flow_home), work)
+        results, logs = run_flow(design, Path(flow_home), work)
         violations = route_violations(logs)
-        timing = read_timing(results, work)
+        timing = read_timing(design, results, work)
     except (FlowError, OSError, json.JSONDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
