@@ -36,16 +36,19 @@ test: netlists
 	$(PYTHON) -m pytest -q tests
 
 # Everything CI runs: unit tests, then every sign-off configuration whole
-# The ota1 configuration runs beside the modulator's, whose transistor decks set CI's time.
+# The drawn cells' configurations run beside the modulator's, whose transistor decks set CI's time.
 SIGNOFF_RUN ?= signoff run
 check: setup
 	$(MAKE) test
 	$(MAKE) extracted
-	@mkdir -p build/check; status=0; \
-	$(SIGNOFF_RUN) signoff/ota1.toml > build/check/ota1.log 2>&1 & ota1=$$!; \
+	@mkdir -p build/check; status=0; pids=""; \
+	for cell in $(DRAWN); do \
+	  $(SIGNOFF_RUN) signoff/$$cell.toml > build/check/$$cell.log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	$(SIGNOFF_RUN) signoff/reuna_trim.toml || status=1; \
-	wait $$ota1 || status=1; \
-	cat build/check/ota1.log; exit $$status
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for cell in $(DRAWN); do cat build/check/$$cell.log; done; \
+	exit $$status
 
 # The transistor modulator converting +0.25 V at one corner (CORNER=tt unless given), or with
 # CAL high at trim codes 0 and 63 (BENCH=sdm_cal)

@@ -1,4 +1,5 @@
 ota2 loop gain at the integrator load, phase 2 and phase 1
+.include $ROOT/build/sim/bias.spice
 
 * SUPPLIES AND REFERENCES
 Vdda vdda 0 PWL(0 0 1u {vdd})

@@ -105,7 +105,7 @@ def drawn_area(gds):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--lvs", default="build/lvs")
-    parser.add_argument("--gds", default="build/layout/ota1.gds")
+    parser.add_argument("--layouts", default="build/layout", help="folder of the drawn cells' GDS")
     args = parser.parse_args()
 
     paths = sorted(Path(args.lvs).glob("*.spice")) + [Path("spice/sc1.spice"), Path("spice/sc2.spice")]
@@ -117,23 +117,32 @@ def main():
 
     print(f"estimate = {CAP_FACTOR} x capacitor area + {DEVICE_FACTOR} x device area (w x l x m) "
           f"+ {DEVICE_EACH} um2 a device, um2")
-    print(f"{'block':<10}{'devices':>8}{'capacitor':>12}{'device':>10}{'estimate':>12}")
+    print(f"{'block':<10}{'devices':>8}{'capacitor':>12}{'device':>10}{'estimate':>12}{'drawn':>24}")
     totals = [0, 0.0, 0.0, 0.0]
+    area = 0.0
     for block in blocks:
         cap, device, devices = flatten(cells, block)
         row = (devices, cap, device, estimate(cap, device, devices))
         totals = [total + value for total, value in zip(totals, row)]
-        print(f"{block:<10}{row[0]:>8}{row[1]:>12.0f}{row[2]:>10.0f}{row[3]:>12.0f}")
+        gds = Path(args.layouts) / f"{block}.gds"
+        if gds.is_file():
+            width, height = drawn_area(gds)
+            drawn = f"{width:.1f} x {height:.1f} = {width * height:.0f}"
+            area += width * height
+        else:
+            drawn = "-"
+            area += row[3]
+        print(f"{block:<10}{row[0]:>8}{row[1]:>12.0f}{row[2]:>10.0f}{row[3]:>12.0f}{drawn:>24}")
     print(f"{'total':<10}{totals[0]:>8}{totals[1]:>12.0f}{totals[2]:>10.0f}{totals[3]:>12.0f}")
+    print(f"drawn where drawn, estimate elsewhere = {area:.0f} um2")
 
     # CALIBRATION AGAINST THE DRAWN OTA1
-    if not Path(args.gds).is_file():
-        raise SystemExit(f"{args.gds}: no layout; run make layout")
-    width, height = drawn_area(args.gds)
+    gds = Path(args.layouts) / "ota1.gds"
+    if not gds.is_file():
+        raise SystemExit(f"{gds}: no layout; run make layout")
+    width, height = drawn_area(gds)
     cap, device, devices = flatten(cells, "ota1")
-    drawn = width * height
-    print(f"ota1 drawn = {width:.1f} x {height:.1f} um = {drawn:.0f} um2, "
-          f"estimate / drawn = {estimate(cap, device, devices) / drawn:.2f}")
+    print(f"ota1 estimate / drawn = {estimate(cap, device, devices) / (width * height):.2f}")
     return 0
 
 

@@ -13,7 +13,7 @@ rm -rf "$out"
 mkdir -p "$out/base"
 git archive "$base" | tar -x -C "$out/base"
 make -s -C "$out/base" netlists
-# A base with ota1 drawn has no ota1 netlist in build/sim, so it needs its own extraction.
+# A base with drawn cells has no netlist of them in build/sim, so it needs its own extraction.
 if grep -q '^extracted:' "$out/base/Makefile"; then
   make -s -C "$out/base" extracted
 fi
@@ -42,14 +42,14 @@ EOF
     echo ".option seed=1 reltol=1e-4 method=gear"
     echo ".temp 27"
     echo ".param vdd=1.2 vddd=1.2"
+    # a drawn cell is simulated from its folded extraction, as in the sign-off runs
     for cell in bias trimdac clkgen ota1 ota2 comp bootsw; do
-      echo ".include $source/build/sim/$cell.spice"
-    done | if [ -f "$source/build/extracted/ota1_folded.spice" ]; then
-      # a drawn ota1 is simulated from its folded extraction, as in the sign-off runs
-      sed "s|^\.include .*/build/sim/ota1\.spice$|.include $source/build/extracted/ota1_folded.spice|"
-    else
-      cat
-    fi
+      if [ -f "$source/build/extracted/${cell}_folded.spice" ]; then
+        echo ".include $source/build/extracted/${cell}_folded.spice"
+      else
+        echo ".include $source/build/sim/$cell.spice"
+      fi
+    done
     sed -n '2,/^\.tran/p' "$source/benches/sdm_dc.sp" \
       | sed -e "s|^\.include \$ROOT/benches/sdm_env.spice|.include $run/env.spice|" \
             -e "s|first=[0-9]*|first=$first|" \

@@ -137,9 +137,11 @@ Run: CI run of commit 6aff6c6 (.ci/run on a fresh clone with an empty HOME, 2026
 
 | row | limit | best figure | state |
 |---|---|---|---|
-| ota1_flicker, input-referred flicker noise of ota1 in 20 kHz | <= 4.5 uV | 7.3 uV at ss_cold, 8.7 uV at ff_hot | pending after three attempts |
-| ota1_thermal, input-referred thermal noise of ota1 at 1 MHz | <= 12 nV/rtHz | 10.3 at ss_cold, 13.2 at ff_hot | pending after three attempts |
+| ota1_flicker, input-referred flicker noise of ota1 in 20 kHz | <= 4.5 uV | 7.3 uV at ss_cold, 8.7 uV at ff_hot | out of reach, pending after three attempts |
+| ota1_thermal, input-referred thermal noise of ota1 at 1 MHz | <= 12 nV/rtHz | 10.3 at ss_cold, 13.2 at ff_hot | out of reach, pending after three attempts |
 | sndr_stretch, model SNDR | >= 84 dB | 80.6 dB | stretch row, missed |
+
+The two noise rows of ota1 are out of reach with this first stage at 1.14 V, and each has three recorded attempts (doc/attempts). With ota1's noise as measured, the model gives 80.57 dB at tt against the stretch row's 84 dB (model_sndr in the CI run named under Simulation cost), so the stretch row stays missed while the sndr row is met.
 
 Both noise rows are the project's own rows for ota1. They are .noise estimates of the extracted ota1, and the sndr row, which carries their noise into the model, is met at every corner. Every attempt that met a noise row also pushed ota1's settling at ss_cold to 84 to 91 ns against the 80 ns limit, because the larger input pair and the larger Cc it needs lower the loop crossover (doc/attempts).
 
