@@ -1,4 +1,5 @@
 comparator decision time and input-referred offset
+.include $ROOT/build/sim/bias.spice
 
 * SUPPLIES
 Vdda vdda 0 PWL(0 0 1u {vdd})

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .cal import LogicError, compile_logic, run_logic
-from .model import ModelError, run_model, sine
+from .model import FULL_SCALE, ModelError, run_model, sine
 from .spectrum import bits_to_levels, sndr_db
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -297,9 +297,15 @@ def stimulus(params, folder):
     """
     rng = np.random.default_rng(seed())
     model = run_model(params, sine(-6.0, 19, 16384), 16384, seed(), folder=folder)
+
+    # The largest stable input stepped from -0.944 to +0.944 of full scale overshoots the
+    # 16-bit word by about 6 %, so this record drives the output saturation.
+    largest = 0.944 * FULL_SCALE
+    step = run_model(params, lambda n: largest if n >= 24000 else -largest, 56000, seed(), folder=folder)
     records = [
         (0, np.zeros(3, dtype=np.int64)),
         (1, model),
+        (1, step),
         (1, np.ones(15000, dtype=np.int64)),
         (1, np.zeros(15000, dtype=np.int64)),
         (1, np.arange(15000) % 2),

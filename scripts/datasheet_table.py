@@ -22,8 +22,14 @@ SOURCES = {
     "cal_tb": "RTL on the model",
     "cal_reset": "RTL",
     "cal_flow": "routed logic",
+    "decim_flow": "routed logic",
+    "decim_response": "RTL coefficients",
+    "decim_tb": "RTL",
+    "decim_reset": "RTL",
+    "decim_sndr": "RTL on the model",
 }
-EXTRACTED = {"ota1_gain", "ota1_ac", "ota1_settle", "ota1_cm", "ota1_noise", "trim_sweep"}
+EXTRACTED = {"ota1_gain", "ota1_ac", "ota1_settle", "ota1_cm", "ota1_noise", "trim_sweep",
+             "ota2_ac", "ota2_cm", "comp_tb"}
 
 
 class TableError(ValueError):
@@ -112,8 +118,8 @@ def source(spec):
     return "extracted" if bench in EXTRACTED else "schematic"
 
 
-def state(spec, found, pending):
-    if any(f"{name}:spec:{spec['name']}" in pending for name in ("reuna_trim", "ota1")):
+def state(spec, found, pending, name):
+    if f"{name}:spec:{spec['name']}" in pending:
         return "pending"
     values = [value for corner in found.values() for value in corner]
     if not values:
@@ -127,6 +133,7 @@ def state(spec, found, pending):
 
 
 def table(config, values, run, pending):
+    name = Path(config).stem
     lines = ["| row | what | limit | unit | tt | ss_cold | ff_hot | source | state |",
              "|---|---|---|---|---|---|---|---|---|"]
     for spec in specs(config):
@@ -135,7 +142,7 @@ def table(config, values, run, pending):
                    for corner in CORNERS]
         what = spec.get("about", "").split(";")[0].split(". ")[0]
         lines.append(f"| {spec['name']} | {what} | {limit_text(spec)} | {spec.get('unit', '')} | "
-                     + " | ".join(corners) + f" | {source(spec)} | {state(spec, found, pending)} |")
+                     + " | ".join(corners) + f" | {source(spec)} | {state(spec, found, pending, name)} |")
     return [f"Run: {run}.", ""] + lines
 
 
