@@ -133,7 +133,9 @@ build/extracted/%_folded.spice: build/layout/%.gds build/lvs/%.spice FORCE
 FORCE:
 
 layout-png: layout
-	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/ota1.gds doc/ota1_layout.png
+	for cell in $(DRAWN); do \
+	  $(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # SIMULATION SPEED
 .PHONY: speed

@@ -137,3 +137,49 @@ One change to the plan came out of the first modulator runs. The six second-inte
      - minor
      - Its bench sets its minutes.
      - The model_agree entry of signoff/reuna_trim.toml.
+
+Decimation filter and drawn cells
+---------------------------------
+
+A fourth round reviewed the plan for the decimation filter and for drawing the comparator and the second OTA. The reviewer had no part in that plan and saw only the requirements, the plan and the earlier design's documents, schematics and decks. The cases were worked with short numpy and scipy calculations, and a netgen comparison of the comparator's schematic netlist with altered copies. No project run and no file of the new work was read or run. The fix column gives what was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A half-band from 80 to 40 kS/s is exactly 0.5 (-6.02 dB) at 20 kHz, whatever its length, so it cannot hold 0.05 dB of ripple to 20 kHz. An FIR that holds both that and 85 dB from 20.48 kHz needs 655 taps and about 13,100 flip-flops of delay line, about 0.64 mm2 and eight times the analog IP.
+     - serious
+     - The 40 kS/s word rate is kept with a 463-tap half-band, which holds the stop row and 0.0018 dB of ripple to 19.52 kHz. The ripple row over 0 to 20 kHz stays unmet on signoff/pending with its figure. Decimating by 64 to 80 kS/s words, as the review proposed, would change the word rate.
+     - Rows decim_ripple and decim_stop (decim_response, from the RTL's coefficients).
+   * - A sinc4 CIC by 32 lets 140.0 to 147.1 kHz and 175.4 to 180 kHz fold into the band at 160 kS/s, where no later stage removes them, with only 68.5 dB at 140 kHz.
+     - moderate
+     - A sinc6 CIC (sinc5 gave 85.2 dB with the same half-bands).
+     - Row decim_stop, taken over every frequency from 20.48 kHz to 2.56 MHz that folds into the band.
+   * - 16-bit words with full scale at 2^15 give 92.07 dB at -6 dBFS from rounding alone, which costs 0.30 dB at 80.57 dB, so the -0.3 dB row fails for any bitstream better than 80.61 dB.
+     - serious
+     - None within the 16-bit word. decim_sndr prints the SNDR of 24-bit words beside it, and decim_sndr_loss stays on signoff/pending with its figure.
+     - Row decim_sndr_loss (decim_sndr).
+   * - A step from -0.944 to +0.944 of full scale, the largest stable input, overshoots to 1.056 to 1.064 of full scale and wraps a 16-bit word that is not saturated.
+     - moderate
+     - Every stage and the output round and saturate, and the bench steps the model between those inputs.
+     - Row decim_bench (decim_tb).
+   * - A 65,536-clock model record gives 512 words, of which the filter's fill takes about 337, and the tone is no longer coherent in the rest.
+     - moderate
+     - decim_sndr runs 32,768 clocks of warm-up before a 131,072-clock record and takes the last 1024 words.
+     - Row decim_sndr_loss (decim_sndr).
+   * - The 4,096-clock transistor sine record gives 32 words, all inside the filter's fill, so no SNDR comes from it as it stands.
+     - minor
+     - The record holds five whole periods, so it is looped through the filter, and its figure is given as that of the looped record, beside the bits' own over the same loop.
+     - `python3 -m reuna.decim words --periodic` on the record (doc/sine_record.md).
+   * - A swap of the latch node names everywhere in the drawing script draws the same circuit under other labels, and netgen matches it, so such a planted fault would not be caught.
+     - minor
+     - The planted fault wires the gate of XM5 to its own drain, a change of wiring.
+     - The comparator configuration's planted layout fault (lvs).
+   * - CI used 312 CPU minutes for commit d6ee476, so it fits 90 minutes only on four cores or more, and the extracted comp and ota2 add about 39 devices to about 290 unless their fingers are folded.
+     - moderate
+     - Fingers are folded for comp and ota2 as for ota1. CI runs on the 8-core machine, and each run's minutes and CPU are recorded.
+     - The CI table of doc/simulation_time.md.

@@ -87,6 +87,7 @@ cellname rename (UNNAMED) comp
 source layout/draw.tcl
 
 # ROW OF TRANSISTORS
+# This row replaces the shared one of layout/draw.tcl.
 # Units are {device fingers source drain gate ?m?}. Even diffusion columns go
 # to the source, odd ones to the drain, and the other way round in a unit
 # marked m, which mirrors a one-finger device. Sources drop on metal2 to
@@ -319,14 +320,6 @@ proc loads {ybase} {
 }
 
 # ROWS, BOTTOM TO TOP
-proc pattern {code a b} {
-    set units {}
-    foreach c [split $code ""] {
-        lappend units [expr {$c eq "A" ? $a : $b}]
-    }
-    return $units
-}
-
 set y 0.0
 set y [loads $y]
 

@@ -12,6 +12,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=480)
+    parser.add_argument("--height", type=int, default=640, help="largest height; a tall cell is drawn narrower")
     args = parser.parse_args()
 
     if not os.path.isfile(args.gds):
@@ -36,8 +37,11 @@ def main():
         iterator.next()
 
     box = view.active_cellview().cell.dbbox()
-    height = max(1, int(args.width * box.height() / box.width()))
-    view.save_image(args.png, args.width, height)
+    width = args.width
+    height = max(1, int(width * box.height() / box.width()))
+    if height > args.height:
+        width, height = max(1, int(args.height * box.width() / box.height())), args.height
+    view.save_image(args.png, width, height)
     print(f"{args.png}: {box.width():.1f} x {box.height():.1f} um")
 
 

@@ -27,7 +27,7 @@ The calibration logic (rtl/cal_ctrl.sv) runs from CLK and an active-low reset. A
 
 ## Results
 
-Every row of the specification and of the project at every corner, with its limit, figure, margin, source and run, is in the datasheet (doc/datasheet.md), together with the pins, operating conditions, area and power by block, plots and the rows that are not met. The datasheet's table is written by scripts/datasheet_table.py from the CI sign-off run of commit 6aff6c6 (2026-12-22, .ci/run in a fresh clone with an empty HOME). ota1 is drawn, so every bench and the modulator simulate its extracted layout. The other analog blocks are schematics with estimated wire loads. The model's figures come from model/sdm_model.sv with every parameter taken from block runs at the same corner.
+Every row of the specification and of the project at every corner, with its limit, figure, margin, source and run, is in the datasheet (doc/datasheet.md), together with the pins, operating conditions, area and power by block, plots and the rows that are not met. The datasheet's table is written by scripts/datasheet_table.py from the CI sign-off run of commit 6aff6c6 (2026-12-22, .ci/run in a fresh clone with an empty HOME). ota1, ota2 and comp are drawn, so their benches and the modulator simulate their extracted layouts. The other analog blocks are schematics with estimated wire loads. The model's figures come from model/sdm_model.sv with every parameter taken from block runs at the same corner.
 
 | what | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|
@@ -58,10 +58,10 @@ Two commands do all set-up on a fresh machine with the IHP SG13G2 kit, ngspice, 
 
 | what | command |
 |---|---|
-| the tests: pytest, the ota1 layout and its extraction, then every sign-off configuration whole | `make check` |
+| the tests: pytest, the layouts and their extraction, then every sign-off configuration whole | `make check` |
 | the transistor modulator converting +0.25 V at typical (about 15 minutes here) | `make convert` |
 
-`make check` is what CI runs, and .ci/run adds the printing of the pending list. `make` alone writes the netlists: xschem's plain netlist of each cell in build/lvs/ and the simulated one, with the estimated wire loads of cells/NAME.wire, in build/sim/. `make extracted` draws ota1 (build/layout/ota1.gds), extracts it and folds the fingers into build/extracted/ota1_folded.spice, and `make layout-png` renders doc/ota1_layout.png.
+`make check` is what CI runs, and .ci/run adds the printing of the pending list. `make` alone writes the netlists: xschem's plain netlist of each cell in build/lvs/ and the simulated one, with the estimated wire loads of cells/NAME.wire, in build/sim/. `make extracted` draws every cell that has a script in layout/ (ota1, ota2 and comp, into build/layout/CELL.gds), extracts it and folds the fingers into build/extracted/CELL_folded.spice, and `make layout-png` renders doc/CELL_layout.png.
 
 Runs too long for CI are make targets that record their results in doc/:
 
@@ -74,28 +74,28 @@ Runs too long for CI are make targets that record their results in doc/:
 | `make drift` | residual offset at -40 C and 85 C of 4 parts calibrated at 27 C, on the model (signoff/long/drift.toml) | about 7 minutes on two cores |
 | `make convert CORNER=ss_cold`, `make convert BENCH=sdm_cal` | sdm_dc at another corner, or the whole modulator with CAL high at codes 0 and 63 (signoff/long/convert.toml) | about 15 minutes a run |
 | `make speed` | sdm_dc at tt for 40 clocks against commit b6031db, side by side | about 10 minutes |
-| `make flow` | the calibration logic through the kit's OpenROAD flow, route violations and slack at the slow and fast corners (also the bench cal_flow in CI) | about 2.5 minutes |
+| `make flow` | the calibration logic and the decimation filter through the kit's OpenROAD flow, route violations and slack at the slow and fast corners (also the benches cal_flow and decim_flow in CI) | DECIMFLOWTIME |
 | `make power` | supply power of each block in the whole modulator (signoff/long/power.toml) | about 5 minutes |
-| `make area` | estimated area of each block from its schematic, set against the drawn ota1 | seconds |
+| `make area` | area of each block, drawn where it is drawn and estimated from its schematic elsewhere, with the estimate set against the drawn ota1 | seconds |
 | `make plots` | the runs at tt behind the datasheet's plots, then the plots | about 30 minutes |
 
 ## Sign-off
 
-The project needs the `signoff` command installed on the machine. It runs the benches of signoff/reuna_trim.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch where a row asks for it, and holds every figure to the specification's limits in signoff/reuna_trim.limits.toml, an unchanged copy of the locked limits. signoff/ota1.toml signs off the drawn ota1 alone (DRC, LVS, extraction and its settling row, from the locked signoff/ota1.limits.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row, cell and planted fault of the specification that is not met or not built yet, with its reason. CI prints that list on every run.
+The project needs the `signoff` command installed on the machine. It runs the benches of signoff/reuna_trim.toml at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch where a row asks for it, and holds every figure to the specification's limits in signoff/reuna_trim.limits.toml, an unchanged copy of the locked limits. signoff/ota1.toml signs off the drawn ota1 alone (DRC, LVS, extraction and its settling row, from the locked signoff/ota1.limits.toml), and signoff/ota2.toml and signoff/comp.toml do the same for ota2 (phase margin) and comp (decision time, and a planted layout fault). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row, cell and planted fault of the specification that is not met or not built yet, with its reason. CI prints that list on every run.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | cells/ | xschem schematics of the leaf cells, their wire-load tables, the bootsw symbol |
-| layout/ | the Magic script that draws ota1, and the EXTBlock step for its resistors |
+| layout/ | the Magic scripts that draw ota1, ota2 and comp, their shared drawing helpers, and the EXTBlock step for their resistors |
 | spice/ | sc1, sc2 (integrator capacitors and switches) and sdm (the modulator) |
-| benches/ | ngspice testbenches, one deck per bench, and the SystemVerilog benches of the calibration logic |
+| benches/ | ngspice testbenches, one deck per bench, and the SystemVerilog benches of the calibration logic and the decimation filter |
 | model/ | the real-number SystemVerilog model of the modulator and its parameter list |
-| rtl/ | the calibration logic in SystemVerilog |
-| flow/ | the OpenROAD flow settings, constraints and timing script of the calibration logic |
-| reuna/ | bitstream measurements (ones count, tracking windows, SNDR), the model's block runs and spectra, the calibration bench runner, the agreement, offset, power and flow commands and the segmented sine record, Python with numpy and scipy |
-| scripts/ | wire loads, finger folding, the long runs, the speed run, the layout picture, the Newton trace of a stopped run, the area estimate, the datasheet's plots and row table |
-| tests/ | pytest tests of the measurements, the model, the calibration runner, the finger folding and the Newton trace reader; tests/cases/ holds their inputs, tests/faults/ the planted faults and the copies run once outside CI |
-| signoff/ | sign-off configurations (the modulator, and ota1 drawn), locked limits, pending list; signoff/long/ holds the configurations of the runs outside CI |
+| rtl/ | the calibration logic and the decimation filter in SystemVerilog, and the filter's generated coefficients |
+| flow/ | the OpenROAD flow settings and constraints of the calibration logic and the decimation filter, and their shared timing script |
+| reuna/ | bitstream measurements (ones count, tracking windows, SNDR), the model's block runs and spectra, the calibration bench runner, the decimation filter's integer reference, response and benches, the agreement, offset, power and flow commands and the segmented sine record, Python with numpy and scipy |
+| scripts/ | wire loads, finger folding, the decimation filter's coefficient generator, the long runs, the speed run, the layout picture, the Newton trace of a stopped run, the area estimate, the datasheet's plots and row table |
+| tests/ | pytest tests of the measurements, the model, the calibration runner, the decimation filter's reference, the finger folding and the Newton trace reader; tests/cases/ holds their inputs, tests/faults/ the planted faults and the copies run once outside CI |
+| signoff/ | sign-off configurations (the modulator, and ota1, ota2 and comp drawn), locked limits, pending list; signoff/long/ holds the configurations of the runs outside CI |
 | doc/ | datasheet and its plots, design review, design notes, simulation time, crossings, mismatch, sine record, noise attempts |

@@ -1,8 +1,8 @@
 # reuna-trim datasheet
 
-reuna-trim is a second-order switched-capacitor sigma-delta modulator for the general-purpose ADC of a microcontroller on IHP SG13G2. It converts a 20 kHz band at a 5.12 MHz clock (OSR 128) into a single-bit stream, with at least 78 dB SNDR at -6 dBFS. At power-up it trims the offset of its first integrator to under 1 mV: its calibration logic shorts the input to common mode, searches a 6-bit trim code bit by bit and then holds it. A decimation filter is not part of the IP.
+reuna-trim is a second-order switched-capacitor sigma-delta modulator for the general-purpose ADC of a microcontroller on IHP SG13G2. It converts a 20 kHz band at a 5.12 MHz clock (OSR 128) into a single-bit stream, with at least 78 dB SNDR at -6 dBFS. At power-up it trims the offset of its first integrator to under 1 mV: its calibration logic shorts the input to common mode, searches a 6-bit trim code bit by bit and then holds it. A decimation filter turns the bit stream into 16-bit words at 40 kS/s.
 
-Every analog device is an sg13_lv transistor, a cap_cmim or an rppd. ota1 is drawn in Magic and every figure of ota1 and of the whole modulator uses its extracted netlist. The other analog cells are schematics with estimated wire loads, and the calibration logic is placed and routed in the kit's OpenROAD flow.
+Every analog device is an sg13_lv transistor, a cap_cmim or an rppd. ota1, ota2 and comp are drawn in Magic, and every figure of these cells and of the whole modulator uses their extracted netlists. The other analog cells are schematics with estimated wire loads. The calibration logic and the decimation filter are placed and routed in the kit's OpenROAD flow.
 
 ## Block diagram
 
@@ -56,6 +56,16 @@ The calibration logic (rtl/cal_ctrl.sv):
 | cal | output | drives CAL, low in reset, high from the first clock after reset release until the code is held |
 | trim[5:0] | output | drives TRIM5..TRIM0, 32 during reset |
 
+The decimation filter (rtl/decim.sv):
+
+| port | direction | function |
+|---|---|---|
+| clk | input | the modulator's CLK |
+| rst_n | input | asynchronous reset, active low |
+| d | input | the modulator's D |
+| word[15:0] | output | two's-complement word, held between strobes |
+| word_valid | output | high for one clock with each new word, every 128 clocks |
+
 ## Operating conditions
 
 | condition | min | typical | max | unit |
@@ -75,9 +85,10 @@ The largest input at which the model stays stable is -0.5 dBFS (0.47 V) at every
 Every row of the specification and every row of the project's own is below, at each corner where it runs. A cell gives the worst figure over the samples and inputs of that corner, and the margin to the limit in parentheses, negative where the row is missed. The source says what was simulated:
 
 - model is the real-number SystemVerilog model with every parameter from block runs at the same corner;
-- transistors is the whole modulator with the extracted ota1 and the schematic cells with wire loads;
-- extracted is ota1's extracted layout in its bench;
-- schematic is a cell's schematic with its wire loads.
+- transistors is the whole modulator with the extracted ota1, ota2 and comp and the schematic cells with wire loads;
+- extracted is a drawn cell's extracted layout in its bench;
+- schematic is a cell's schematic with its wire loads;
+- RTL is the logic in Icarus Verilog, RTL on the model is the logic around the model, RTL coefficients is the decimation filter's response computed from the integer coefficients in its RTL, and routed logic is the OpenROAD flow's result timed at the kit's slow and fast corners.
 
 A cell reads n/a where the row runs at tt alone, for the reason its limits give, and "not run" where a mismatch row runs its samples at tt only.
 
@@ -144,6 +155,32 @@ Run: CI run of commit 6aff6c6 (.ci/run on a fresh clone with an empty HOME, 2026
 The two noise rows of ota1 are out of reach with this first stage at 1.14 V, and each has three recorded attempts (doc/attempts). With ota1's noise as measured, the model gives 80.57 dB at tt against the stretch row's 84 dB (model_sndr in the CI run named under Simulation cost), so the stretch row stays missed while the sndr row is met.
 
 Both noise rows are the project's own rows for ota1. They are .noise estimates of the extracted ota1, and the sndr row, which carries their noise into the model, is met at every corner. Every attempt that met a noise row also pushed ota1's settling at ss_cold to 84 to 91 ns against the 80 ns limit, because the larger input pair and the larger Cc it needs lower the loop crossover (doc/attempts).
+
+## Decimation filter
+
+The filter (rtl/decim.sv) runs from the modulator's clock and gives one word every 128 clocks. A word of 32767 stands for a bit density of one, -32768 for zero, and a -6 dBFS sine has an amplitude of 16384.
+
+| stage | rate out | taps | coefficients |
+|---|---|---|---|
+| sinc6 CIC by 32 | 160 kS/s | | 31-bit integrators that wrap, which the combs undo |
+| droop equaliser | 160 kS/s | 5 | least squares against the CIC's droop up to 19.52 kHz |
+| half-band by 2 | 80 kS/s | 23 | equiripple, stop band from 59.52 kHz |
+| half-band by 2 | 40 kS/s | 463 | equiripple, pass band to 19.52 kHz, stop band from 20.48 kHz |
+
+The coefficients are integers, fractions of 2^20, generated by scripts/decim_coefficients.py with a DC gain of exactly one. Samples between the stages are 20 bits with full scale at 2^18, and every stage rounds and saturates. Each FIR stage has one multiply-accumulate that works through its symmetric tap pairs, one pair a clock. The strobe rises 257 clocks after the first bit of a word's 128-clock frame, and the group delay is about 15300 clocks (3.0 ms).
+
+Figures from `signoff sim signoff/reuna_trim.toml BENCH` on 2026-12-22 at commit a54976a, each bench once:
+
+| figure | value | source |
+|---|---|---|
+| ripple, 0 to 19.52 kHz | 0.0018 dB | RTL coefficients |
+| ripple, 0 to 20 kHz | 6.02 dB, the half-band's -6.02 dB at 20 kHz | RTL coefficients |
+| attenuation from 20.48 kHz to 2.56 MHz | 87.1 dB, least at 30.1 kHz | RTL coefficients |
+| SNDR at -6 dBFS and 6.0 kHz, bits and words (1024 words) | 83.35 and 83.05 dB, a loss of 0.30 dB | model with ideal parameters, RTL reference |
+| the same with 24-bit words | 83.91 dB | model with ideal parameters, RTL reference |
+| words that differ from the integer reference | 0 of 1199 | RTL |
+
+The last half-band is -6.02 dB at 20 kHz, as every half-band is at a quarter of its input rate, so the ripple row over 0 to 20 kHz is not met. The 16-bit word's rounding alone limits a -6 dBFS sine to 92.1 dB, which sets the SNDR loss.
 
 ## Area
 

@@ -122,6 +122,48 @@ The calibration logic went through the kit's OpenROAD flow, and the sine record,
 - **A count of 4096 clocks resolves 0.24 mV of input-referred offset**, so the neighbour step cannot tell two codes whose residuals differ by less. In the model_offset run at tt for the datasheet, sample 29 measured 0.456 mV at code 32 before calibration and kept code 31, which left 0.526 mV, because its mismatched step from 32 to 31 is 0.98 mV. The residual stays within half a step plus one count, under the 1 mV row, so nothing was changed.
 - **The first area estimate read 0.61 of ota1's drawn area** with allowances of 1.3 times the capacitor area and 4 times the device area. Fix: the estimate uses 8 times the device area plus 10 um2 a device, which puts ota1 within 1 % of its drawn area.
 
+## comp and ota2 layout
+
+layout/comp.tcl and layout/ota2.tcl draw the comparator and the second OTA in the style of ota1's script, with the small drawing helpers in layout/draw.tcl shared by all three. Each cell has its own configuration (signoff/comp.toml, signoff/ota2.toml) with DRC, LVS, capacitance extraction and one row on the extracted cell, and the modulator simulates both from their folded extractions. Figures below are `signoff sim` or `signoff run` runs of 2026-12-22 on this machine.
+
+The comparator rows are centred on one mirror axis, and the right half mirrors the left. The preamplifier pair and the latch input pair are each a dummy, an ABBA group and a dummy, the cross-coupled pairs sit side by side, and each net has metal4 trunks in slots mirrored about the axis. The preamplifier and its bias sit in a VDDA well, and the latch and SR latch in VDDD wells, with no metal shared between the supplies. The load resistors are ten series segments of 14.6 um each. In ota2 the input pair is a dummy, an ABBA group and a dummy in its own tail well with a tap ring, the folding sources, PMOS sources and PMOS cascodes are ABBA pairs, and the CMFB capacitors are left and right pairs over the lower rows.
+
+| figure | comp, extracted | comp, schematic | ota2, extracted | ota2, schematic |
+|---|---|---|---|---|
+| size (um) | 28.4 x 110.5 | | 53.8 x 95.5 | |
+| area from LVS (um2) | 3138.8 | 2077 estimated | 5141.3 | 2579 estimated |
+| wiring capacitance (fF) | 298.7 | | 315.2 | |
+| decision time at tt, ss_cold, ff_hot (ns) | 1.03, 1.71, 0.64 | 0.68, 1.07, 0.42 | | |
+| offset over 20 mismatch samples at tt (mV) | -4.38 to +3.82 | -3.91 to +3.65 | | |
+| phase margin at tt, ss_cold, ff_hot (deg) | | | 90.3, 90.4, 90.1 | 91.4, 91.5, 91.4 |
+| CMFB settling at tt, ss_cold, ff_hot (clocks) | | | 3, 2, 4 | 4, 3, 5 |
+
+The decision time grows by about half, because the latch nodes carry 27 fF of wiring each.
+
+- **The first extracted comparator had -2.74 mV of offset with no mismatch** (0.0002 mV in the schematic). The CK bus ran beside the LO2 and DI2 buses in both latch rows, with 1.75 fF from CK to LO2 against 0.50 fF to LO1. Averaging the CK capacitances in a copy of the netlist brought it to -0.27 mV, which showed the cause. Fix: every latch row has a given bus order, with supply buses as shields, so both sides of each pair see the same neighbours.
+- **Two shield buses of one net in a row were drawn as one**, because they shared a key, and LO2 saw 1.3 fF more to VSS than LO1. Fix: each shield has its own key.
+- **Right-aligned comparator rows left -0.9 mV of offset**, because the two devices of a pair sat under different trunks and every one-finger device faced the same way. Fix: rows centred on the mirror axis, trunks in mirrored slots, and the right half's one-finger devices mirrored. The extracted offset with no mismatch is now +0.04 mV at tt.
+- **For 0.13 um devices the gate tab's via overlaps the device's own drain column**, so a gate bus must lie above that device's drain bus. The script stops with an error when a bus order breaks this.
+- **ota2's first floorplan drew each resistor as one straight rppd** (96 and 65 um) and came to 8221 um2, mostly empty. Fix: series segments, which LVS merges, giving 5141 um2. The extra heads add 0.86 % to each resistor (49.31 against 48.89 kohm for XR2 at tt), and the extracted runs above include it.
+- **Magic's rppd generator with `snake 1 nx 4`**, extracted alone, gave a broken device (both ends on one net and a negative width), so no bent resistor is used.
+- **ota1's row procedure refused a row narrower than its trunk span.** ota2's pair row is about 13 um wide against 31 um of trunks. Fix: in ota2's copy of the procedure every row's buses reach every trunk.
+- **ota2_ac and comp_tb stopped in their own configurations** with "unknown subckt bias", because such a configuration lists only its own cell. Fix: both decks include the bias netlist at the top, as ota1_settle does. The modulator's configuration replaces it with its own copy.
+- **The planted layout fault must change the wiring.** A swap of the two latch node names everywhere in the script would draw the same circuit with other labels, and LVS matches it. The planted fault wires the gate of XM5 to its own drain, so XM5 becomes a diode and LVS fails on the unmatched nets LO1 and LO2.
+
+## Decimation filter
+
+rtl/decim.sv takes the modulator's bit at 5.12 MHz and gives 16-bit words at 40 kS/s. A sinc6 CIC by 32 is followed by a 5-tap droop equaliser at 160 kS/s, a 23-tap half-band to 80 kS/s and a 463-tap half-band to 40 kS/s. Each FIR stage has its own multiply-accumulate and works through its symmetric tap pairs, one pair a clock, and the last half-band takes 117 of the 128 clocks of a word. Samples between the stages are 20 bits, with full scale at 2^18, and every stage rounds and saturates. scripts/decim_coefficients.py generates the integer coefficients (fractions of 2^20) into rtl/decim_coefficients.sv and into tests/cases/decim_coefficients.txt, which the integer reference in reuna/decim.py reads, so a slip in the RTL's table shows in the bench. The response figures are computed from the RTL's own table.
+
+- **A half-band is exactly -6.02 dB at a quarter of its input rate**, which for the last stage is 20 kHz. The ripple over 0 to 20 kHz is therefore 6.02 dB, against 0.0018 dB over 0 to 19.52 kHz, and decim_ripple stays on signoff/pending. A full-band last stage that met both the ripple row and the 85 dB stop row would need about 650 taps and about 13 kbit of delay line.
+- **A sinc4 CIC cannot give 85 dB of stop band.** Images near 140 kHz fold to about 20 kHz at 160 kS/s, where both half-bands still pass, so only the CIC attenuates them, by 67.9 dB. Sinc5 gives 85.2 dB there. Fix: sinc6, with 31-bit integrators.
+- **An equaliser at 40 kS/s left 0.03 to 0.09 dB of ripple below 19.52 kHz**, because its response is symmetric about 20 kHz and cannot follow the droop's slope at the band edge. Fix: the equaliser runs at 160 kS/s, right after the CIC, which gives 0.0018 dB.
+- **The equaliser's gain at high frequency cut the stop band to 82.7 dB at 32 kHz** with a 431-tap last half-band. Fix: 463 taps, giving 87.1 dB.
+- **The first bench stimulus never reached most of its records.** A word lags its bits by about 15000 clocks, so records of 2000 to 8000 bits gave no word before the reset in mid-record. Fix: every record is at least 15000 bits.
+- **The 16-bit word costs the SNDR 0.30 dB by its rounding alone.** Rounding limits a -6 dBFS sine to 92.1 dB, and the model's bits give 83.35 dB with ideal parameters. decim_sndr prints the words with 8 more bits beside them (0.57 dB over the bits), and decim_sndr_loss stays on signoff/pending at -0.3003 dB.
+- **A step between the largest stable inputs overshoots the word by about 6 %.** The bench's stimulus steps the model from -0.944 to +0.944 of full scale, so the output saturation is compared with the reference.
+- **Icarus refuses a dynamic array's element as a `$fscanf` target.** Fix: the bench reads into temporaries.
+- **The flow's clock-tree stage stopped with "Max buffer count reached"**, after 8777 hold buffers. The 7000 flip-flops of the half-band delay lines are chains, and at the fast corner with the 5 % derate almost every link needs a hold buffer, more than the resizer's default cap of 20 % new buffers. A repair margin of 0.05 ns in place of 0.1 ns still left 7877 endpoints to repair. Fix: flow/decim/repair.tcl raises the cap to 60 % for the clock-tree and global-route repairs, and the clock-tree stage then placed 11204 hold buffers.
+
 ## Faulty copies
 
 Each copy below is a patch in tests/faults/ applied to a copy of the project, run once on 2026-12-21 unless it is a planted fault that CI runs.
@@ -136,6 +178,8 @@ Each copy below is a patch in tests/faults/ applied to a copy of the project, ru
 | sc2_cd2_one_unit (Cd2 drawn as one unit per side instead of two) | model_sndr at tt, ss_cold and ff_hot on a copy of 6b74b90 (2026-12-22), and in CI as a planted fault of row sndr | 48.89, 45.36 and 50.30 dB, against 80.57 dB at tt without the fault | yes, by sndr |
 | count window of 4095 clocks instead of 4096 (a copy changed by hand, no patch kept) | cal_tb | no failure; the residual moves by about 0.12 mV | no |
 | cal_ctrl_count_window_short (each step counts 4095 clocks, from one clock late), 2026-12-22 | cal_tb with its count check, and in CI as a planted fault of row cal_bench | 46 failures, the logic's count one below the bench's at the end of a step | yes, by cal_bench |
+| decim_coefficient_off_by_one (the second half-band's innermost tap one LSB high in the RTL), 2026-12-22 | `python3 -m reuna.decim bench` in a copy, and in CI as a planted fault of row decim_bench | 38 words differ from the integer reference | yes, by decim_bench |
+| comp_layout_latch_pair_swapped (the gate of XM5 wired to its own drain), 2026-12-22 | LVS of comp in a copy, and in CI as the comparator's planted layout fault | unmatched nets LO1 and LO2 | yes, by lvs |
 
 Drawing Cd2 as one unit per side halves the second integrator's DAC weight against its input weight. The model reads the capacitors from the SPICE of sc2, so y2 runs into the second OTA's output limit and no input level is stable. On the model, Cd2 at three units gave 79.72 dB and Cs2 at two units 79.25 dB, both still over the row, so those slips are not caught by sndr.
 
