@@ -131,6 +131,9 @@ def main(argv=None):
     except (OffsetError, SimulationError, cal.LogicError, cal.ModelError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    # CPU of the ngspice and Icarus runs of this sample, for the CI time records
+    children = os.times()
+    print(f"sample took {children.children_user + children.children_system:.1f} s CPU", file=sys.stderr)
     print(f"offset_before_mv = {offset_32 * 1e3:.4f}")
     print(f"offset_after_mv = {after * 1e3:.4f}")
     print(f"cal_clocks = {clocks}")
