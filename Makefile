@@ -36,18 +36,20 @@ test: netlists
 	$(PYTHON) -m pytest -q tests
 
 # Everything CI runs: unit tests, then every sign-off configuration whole
-# The drawn cells' configurations run beside the modulator's, whose transistor decks set CI's time.
+# The decimation filter's and the drawn cells' configurations run beside the modulator's. The
+# filter's flow and the modulator's transistor decks set CI's time.
 SIGNOFF_RUN ?= signoff run
+BESIDE := decim $(DRAWN)
 check: setup
 	$(MAKE) test
 	$(MAKE) extracted
 	@mkdir -p build/check; status=0; pids=""; \
-	for cell in $(DRAWN); do \
-	  $(SIGNOFF_RUN) signoff/$$cell.toml > build/check/$$cell.log 2>&1 & pids="$$pids $$!"; \
+	for name in $(BESIDE); do \
+	  $(SIGNOFF_RUN) signoff/$$name.toml > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	$(SIGNOFF_RUN) signoff/reuna_trim.toml || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for cell in $(DRAWN); do cat build/check/$$cell.log; done; \
+	for name in $(BESIDE); do cat build/check/$$name.log; done; \
 	exit $$status
 
 # The transistor modulator converting +0.25 V at one corner (CORNER=tt unless given), or with

@@ -184,22 +184,23 @@ The last half-band is -6.02 dB at 20 kHz, as every half-band is at a quarter of 
 
 ## Area
 
-Only ota1 and the calibration logic have layouts. The area of every other block is an estimate from its schematic (`make area`, scripts/area_estimate.py): 1.3 times its capacitor area, plus 8 times its device area (w times l), plus 10 um2 a device. These allowances put the estimate of ota1 within 1 % of its drawn area, and they read low for blocks made of many small devices, such as clkgen.
+ota1, ota2 and comp are drawn, and the calibration logic and the decimation filter are routed. The area of every other block is an estimate from its schematic (`make area`, scripts/area_estimate.py): 1.3 times its capacitor area, plus 8 times its device area (w times l), plus 10 um2 a device. These allowances put the estimate of ota1 within 1 % of its drawn area, but they read low for the smaller cells, 0.66 of comp's drawn area and 0.50 of ota2's, and so the undrawn blocks made of many small devices (clkgen, bias, trimdac) are likely larger than their estimates.
 
 | block | devices | capacitors (um2) | area (um2) | source |
 |---|---|---|---|---|
 | sc1 (Cs1, Cf1, switches) | 68 | 13717 | 18631 | estimate |
 | ota1 | 59 | 3454 | 18433 | drawn, 118.0 um by 156.3 um |
 | sc2 (Cs2, Cd2, Cf2, switches) | 66 | 2553 | 4282 | estimate |
-| ota2 | 34 | 167 | 2579 | estimate |
+| ota2 | 34 | 167 | 5141 | drawn, 53.8 um by 95.5 um (estimate 2579) |
 | bias | 19 | 0 | 2888 | estimate |
 | trimdac | 31 | 0 | 2876 | estimate |
-| comp | 31 | 0 | 2077 | estimate |
+| comp | 31 | 0 | 3139 | drawn, 28.4 um by 110.5 um (estimate 2077) |
 | clkgen | 68 | 0 | 818 | estimate |
+| modulator | | | about 56200 | |
 | cal_ctrl | 626 cells, 58 flip-flops | | 24326 | routed core, 9001 um2 of cells |
-| total | | | about 76900 | |
+| decim | DECIMCELLS | | DECIMCORE | DECIMNOTE |
 
-The calibration logic's core is placed at 30 % utilisation (CORE_UTILIZATION in its flow settings), so a denser floorplan would hold its 9001 um2 of cells in about half the core. The routed block, with its rings, is 192.3 um square (`make flow`, 2026-12-22).
+The calibration logic's core is placed at 30 % utilisation (CORE_UTILIZATION in its flow settings), so a denser floorplan would hold its 9001 um2 of cells in about half the core. The routed block, with its rings, is 192.3 um square (`make flow`, 2026-12-22). DECIMTEXT
 
 ## Power
 
@@ -233,6 +234,8 @@ Each plot is drawn by a committed script from a run at tt on 2026-12-22. `make p
 | ![ota1 loop gain](ota1_loop_gain.png) | ota1_ac: crossover 34.5 MHz with 70.7 degrees in the phase-2 network, 48.1 MHz with 69.6 degrees in the phase-1 network | extracted |
 | ![ota1 step](ota1_step.png) | ota1_settle: 0.4 V step settled to 0.1 % in 59.5, 56.3 and 54.0 ns at codes 0, 32 and 63 | extracted |
 | ![ota1 layout](ota1_layout.png) | `make layout-png` from the layout that `make extracted` draws | drawn |
+| ![ota2 layout](ota2_layout.png) | `make layout-png`, ota2 | drawn |
+| ![comp layout](comp_layout.png) | `make layout-png`, comp | drawn |
 
 ## Whole-circuit runs outside CI
 

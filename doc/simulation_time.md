@@ -187,6 +187,16 @@ The iterations a clock are those of the earlier runs, and the CPU a clock is 2.9
 
 The lever on the device count was measured and not taken. Transmission gates in place of the two bootstrapped CAL switches of Cs1 settle in time at ss_cold and remove 18 of the 293 MOSFETs, but `bash scripts/speed.sh 302c1d9 40` gave the same 556 accepted and 166 rejected points and 2343 Newton iterations a clock on both sides, and 0.98 of the CPU. The CAL switches do not switch while CAL is low, and the time points come from the edges.
 
+`make speed` on 2026-12-22 at 16:10 (commit 14fdaef, the same machine, with the decimation filter's flow and the transistor sine record running beside it) gave the work side ota1, ota2 and comp from their folded extractions, and the base side its schematics with wire loads:
+
+| side | CPU (s) | accepted points | rejected points | Newton iterations |
+|---|---|---|---|---|
+| b6031db | 3.02 | 544 | 161 | 2338 |
+| work tree, extracted ota1, ota2 and comp | 3.73 | 558 | 161 | 2331 |
+| work tree / b6031db | 1.24 | 1.03 | 1.00 | 1.00 |
+
+The drawn ota2 and comp cost no Newton iterations and 3 % more time points. Their 652 wiring capacitors and the nodes between them make each iteration about 20 % dearer, so the CPU a clock rose from 1.03 to 1.24 of the base's in the same run.
+
 ## Time of every bench in CI
 
 The tables give wall minutes, from each run's deck or command to the end of its log, made by `python3 scripts/bench_times.py build/signoff/reuna_trim build/signoff/ota1` in the clone of each CI run. The whole-modulator runs set CI's time.
