@@ -10,7 +10,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOWS = ROOT / "flow"
-DESIGNS = ["cal_ctrl", "decim"]
+# Threads of each flow. The filter's detailed routing outlasts the modulator's runs in CI, and
+# it is the one run left once they end, so it takes every core of the CI machine.
+CORES = {"cal_ctrl": 2, "decim": 8}
+DESIGNS = list(CORES)
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 CORNERS = ["slow", "fast"]
 SIZE_NAMES = ["cells", "cell_area_um2", "registers"]
@@ -27,7 +30,7 @@ def run_flow(design, flow_home, work):
     work.mkdir(parents=True)
     log = work / "make.log"
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOWS / design / 'config.mk'}",
-               f"WORK_HOME={work}", "NUM_CORES=2"] + STAGES
+               f"WORK_HOME={work}", f"NUM_CORES={CORES[design]}"] + STAGES
     with open(log, "w") as output:
         result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)
