@@ -74,7 +74,7 @@ def read_timing(design, results, work):
         except ValueError:
             raise FlowError(f"{log}: {line!r} is no number") from None
         # OpenSTA gives about 1e30 where nothing is constrained
-        if not math.isfinite(value) or abs(value) > 1e6:
+        if not math.isfinite(value) or ("slack" in match.group(1) and abs(value) > 1e6):
             raise FlowError(f"{log}: {line!r} is out of range")
         figures[match.group(1)] = value
     wanted = [f"{kind}_slack_{corner}_ns" for kind in ["setup", "hold"] for corner in CORNERS] + SIZE_NAMES

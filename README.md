@@ -27,7 +27,7 @@ The calibration logic (rtl/cal_ctrl.sv) runs from CLK and an active-low reset. A
 
 ## Results
 
-Every row of the specification and of the project at every corner, with its limit, figure, margin, source and run, is in the datasheet (doc/datasheet.md), together with the pins, operating conditions, area and power by block, plots and the rows that are not met. The datasheet's table is written by scripts/datasheet_table.py from the CI sign-off run of commit 6aff6c6 (2026-12-22, .ci/run in a fresh clone with an empty HOME). ota1, ota2 and comp are drawn, so their benches and the modulator simulate their extracted layouts. The other analog blocks are schematics with estimated wire loads. The model's figures come from model/sdm_model.sv with every parameter taken from block runs at the same corner.
+Every row of the specification and of the project at every corner, with its limit, figure, margin, source and run, is in the datasheet (doc/datasheet.md), together with the pins, operating conditions, area and power by block, plots and the rows that are not met. The datasheet's table is written by scripts/datasheet_table.py from the CI sign-off run of commit 8377460 (2026-12-22, .ci/run in a fresh clone with an empty HOME). ota1, ota2 and comp are drawn, so their benches and the modulator simulate their extracted layouts. The other analog blocks are schematics with estimated wire loads. The model's figures come from model/sdm_model.sv with every parameter taken from block runs at the same corner.
 
 | what | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|
@@ -36,9 +36,12 @@ Every row of the specification and of the project at every corner, with its limi
 | power (mW, at most 1.2) | 0.579 | | | transistors | met |
 | transistors minus model, ones in 256 clocks at -0.25, 0 and +0.25 V (at most 4) | -1 | -1 | -1 | transistors and model | met |
 | calibration logic routed, violations and worst setup / hold slack (ns) | 0, 151.8 / 0.096 | | | OpenROAD flow, slow and fast corners | met |
-| ota1 thermal and flicker noise, .noise estimates | 12.1 nV/rtHz, 8.1 uV | 10.3, 7.3 | 13.2, 8.7 | extracted | pending after three attempts |
+| decimation filter: stop band from 20.48 kHz (dB, at least 85), ripple to 20 kHz (dB, at most 0.05), SNDR of the words minus the bits (dB, at least -0.3) | 87.1, 6.02, -0.30 | | | RTL coefficients, model | stop band met, ripple and SNDR loss pending |
+| decimation filter routed, violations and worst setup / hold slack (ns) | 0, 149.8 / 0.0079 | | | OpenROAD flow, slow and fast corners | read again after CI; the CI run failed on the reader |
+| comp decision time (ns, at most 10) and ota2 phase margin (deg, at least 55), each in its own configuration | 1.03, 90.3 | 1.71, 90.4 | 0.64, 90.1 | extracted | met |
+| ota1 thermal and flicker noise, .noise estimates | 12.1 nV/rtHz, 8.1 uV | 10.3, 7.3 | 13.2, 8.7 | extracted | out of reach, pending after three attempts |
 
-signoff/reuna_trim.toml ends SIGNOFF OPEN, with every failure on signoff/pending, and signoff/ota1.toml ends SIGNOFF PASS. All five planted faults were caught in that run. CI took 57 minutes on this machine (8 cores, AMD EPYC, 3.47 s of CPU a clock in `make speed` on the same day) with the transistor sine record running beside it on one core, and the time of every bench is in doc/simulation_time.md.
+In the CI run of commit 8377460 (.ci/run on a fresh clone, 86 minutes on this machine, 8 cores, AMD EPYC, 3.73 s of CPU a clock in `make speed` that day) signoff/reuna_trim.toml ended SIGNOFF OPEN with every failure on signoff/pending, signoff/ota1.toml, signoff/ota2.toml and signoff/comp.toml ended SIGNOFF PASS, and every planted fault was caught. signoff/decim.toml ended SIGNOFF FAIL, because the flow reader refused the filter's cell area of 1.09 mm2 as out of range. The reader is corrected, and the same flow results read again give the figures above, but CI has not been run again. The time of every bench is in doc/simulation_time.md.
 
 Figures from runs outside CI, each recorded in doc/ with the command that made it:
 
@@ -74,7 +77,7 @@ Runs too long for CI are make targets that record their results in doc/:
 | `make drift` | residual offset at -40 C and 85 C of 4 parts calibrated at 27 C, on the model (signoff/long/drift.toml) | about 7 minutes on two cores |
 | `make convert CORNER=ss_cold`, `make convert BENCH=sdm_cal` | sdm_dc at another corner, or the whole modulator with CAL high at codes 0 and 63 (signoff/long/convert.toml) | about 15 minutes a run |
 | `make speed` | sdm_dc at tt for 40 clocks against commit b6031db, side by side | about 10 minutes |
-| `make flow` | the calibration logic and the decimation filter through the kit's OpenROAD flow, route violations and slack at the slow and fast corners (also the benches cal_flow and decim_flow in CI) | DECIMFLOWTIME |
+| `make flow` | the calibration logic and the decimation filter through the kit's OpenROAD flow, route violations and slack at the slow and fast corners (also the benches cal_flow and decim_flow in CI) | about 75 minutes on 8 threads beside CI |
 | `make power` | supply power of each block in the whole modulator (signoff/long/power.toml) | about 5 minutes |
 | `make area` | area of each block, drawn where it is drawn and estimated from its schematic elsewhere, with the estimate set against the drawn ota1 | seconds |
 | `make plots` | the runs at tt behind the datasheet's plots, then the plots | about 30 minutes |

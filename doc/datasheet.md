@@ -95,25 +95,25 @@ A cell reads n/a where the row runs at tt alone, for the reason its limits give,
 <!-- rows: written by scripts/datasheet_table.py -->
 **reuna_trim**
 
-Run: CI run of commit 6aff6c6 (.ci/run on a fresh clone with an empty HOME, 2026-12-22, 57 minutes on 8 cores beside the sine record).
+Run: CI run of commit 8377460 (.ci/run on a fresh clone with an empty HOME, 2026-12-22, 8 cores); the decimation filter's flow rows failed there on the flow reader's range check and were read again after CI.
 
 | row | what | limit | unit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|---|---|
 | conversion_track | whole transistor modulator, clock generator included, with a -6 dBFS 20 kHz sine: ones in each of two 128-clock windows (the sine's half periods) minus the ideal count for the window's mean input, the window with the largest error | -4 to 4 | counts | -0.37 (+3.63) | n/a | n/a | transistors | met |
-| power | supply power of the whole modulator in transient over the tracking record, with bias, trim DAC and clock generator | <= 1.2 | mW | 0.5788 (+0.621) | n/a | n/a | transistors | met |
+| power | supply power of the whole modulator in transient over the tracking record, with bias, trim DAC and clock generator | <= 1.2 | mW | 0.5793 (+0.621) | n/a | n/a | transistors | met |
 | agreement | ones in 256 clocks, transistors minus model, at a DC differential input of vdiff volts | -4 to 4 | counts | -1 (+3) | -1 (+3) | -1 (+3) | transistors and model | met |
 | conversion_dc | ones in 256 clocks of the whole transistor modulator at +0.25 V differential DC, minus the ideal 192 | -4 to 4 | counts | 0 (+4) | 0 (+4) | 0 (+4) | transistors and model | met |
 | ota1_gain | first OTA DC gain, measured in transient with both SC CMFB loops clocked | >= 66 | dB | 70.73 (+4.73) | 71.93 (+5.93) | 68.96 (+2.96) | extracted | met |
 | ota1_pm | first OTA phase margin at the integrator load | >= 55 | deg | 69.57 (+14.6) | 73.66 (+18.7) | 62.4 (+7.4) | extracted | met |
 | ota1_settle | 0.4 V differential output step in the first integrator, settled to 0.1% | <= 80 | ns | 59.51 (+20.5) | 64.16 (+15.8) | 48.95 (+31.1) | extracted | met |
-| sndr | SNDR in 20 kHz at -6 dBFS | >= 78 | dB | 80.57 (+2.57) | 80.57 (+2.57) | 80.48 (+2.48) | model | met |
-| sndr_stretch | stretch SNDR in 20 kHz at -6 dBFS | >= 84 | dB | 80.57 (-3.43) | 80.57 (-3.43) | 80.48 (-3.52) | model | stretch, missed |
+| sndr | SNDR in 20 kHz at -6 dBFS | >= 78 | dB | 80.8 (+2.8) | 80.98 (+2.98) | 80.47 (+2.47) | model | met |
+| sndr_stretch | stretch SNDR in 20 kHz at -6 dBFS | >= 84 | dB | 80.8 (-3.2) | 80.98 (-3.02) | 80.47 (-3.53) | model | stretch, missed |
 | offset_after_cal | magnitude of the input-referred offset after power-up calibration | <= 1 | mV | 0.5256 (+0.474) | 0.4858 (+0.514) | 0.5793 (+0.421) | model, offset from extracted ota1 | met |
 | cal_clocks | clocks from reset release to a held trim code | <= 32768 | clocks | 29184 (+3580) | 29184 (+3580) | 29184 (+3580) | model, offset from extracted ota1 | met |
 | offset_before_cal | input-referred offset before calibration, reported | reported | mV | -0.21 to 1.323 | -0.204 to 1.218 | -0.2655 to 1.407 | model, offset from extracted ota1 | reported |
-| ota2_pm | second OTA phase margin at the integrator load | >= 55 | deg | 91.39 (+36.4) | 91.46 (+36.5) | 91.36 (+36.4) | schematic | met |
+| ota2_pm | second OTA phase margin at the integrator load | >= 55 | deg | 90.32 (+35.3) | 90.44 (+35.4) | 90.11 (+35.1) | extracted | met |
 | ota1_cm | clocks for both first-OTA CMFB loops to return within 5 mV after a 0.1 V common-mode kick | <= 16 | clocks | 1 (+15) | 0 (+16) | 1 (+15) | extracted | met |
-| ota2_cm | clocks for the second-OTA CMFB loop to return within 5 mV after a 0.1 V common-mode kick | <= 16 | clocks | 4 (+12) | 3 (+13) | 5 (+11) | schematic | met |
+| ota2_cm | clocks for the second-OTA CMFB loop to return within 5 mV after a 0.1 V common-mode kick | <= 16 | clocks | 3 (+13) | 2 (+14) | 4 (+12) | extracted | met |
 | bias_startup | time from the supply reaching vdd to the reference current settling within 5% of its final value, for supply ramps of ramp_us | <= 5 | us | 0 (+5) | 0.181 (+4.82) | 0 (+5) | schematic | met |
 | cal_bench | failed checks of the self-checking calibration bench around the model | <= 0 |  | 0 (+0) | n/a | n/a | RTL on the model | met |
 | cal_reset | outputs of the calibration logic that are unknown after reset | <= 0 |  | 0 (+0) | n/a | n/a | RTL | met |
@@ -121,14 +121,14 @@ Run: CI run of commit 6aff6c6 (.ci/run on a fresh clone with an empty HOME, 2026
 | cal_setup | worst setup slack of the routed calibration logic at the slow and fast corners, 5% derate | >= 0 | ns | 151.8 (+152) | n/a | n/a | routed logic | met |
 | cal_hold | worst hold slack of the routed calibration logic at the slow and fast corners, 5% derate | >= 0 | ns | 0.0957 (+0.0957) | n/a | n/a | routed logic | met |
 | y1_swing | peak differential y1 over the two counted windows of the tracking run | <= 0.55 | V | 0.4618 (+0.0882) | n/a | n/a | transistors | met |
-| y2_swing | peak differential y2 over the two counted windows of the tracking run | <= 0.2 | V | 0.153 (+0.047) | n/a | n/a | transistors | met |
+| y2_swing | peak differential y2 over the two counted windows of the tracking run | <= 0.2 | V | 0.1434 (+0.0566) | n/a | n/a | transistors | met |
 | sin_pulses_cal_high | clocks in which SIN pulses while the latched CAL is high, plus clocks in which it fails to pulse while CAL is low, over 13 clocks of a CAL pattern of three clocks high and three low | <= 0 | clocks | 0 (+0) | 0 (+0) | 0 (+0) | schematic | met |
 | scal_pulses_cal_low | clocks in which SCAL pulses while the latched CAL is low, plus clocks in which it fails to pulse while CAL is high, over the same 13 clocks | <= 0 | clocks | 0 (+0) | 0 (+0) | 0 (+0) | schematic | met |
 | trim_range | smaller of the offset shifts at trim codes 0 and 63, input-referred, from mid-scale | >= 20 | mV | 24.12 (+4.12) | 23.32 (+3.32) | 24.46 (+4.46) | extracted | met |
 | trim_step_low | smallest input-referred trim step over all 63 code steps | >= 0.65 | mV | 0.7613 (+0.111) | 0.7341 (+0.0841) | 0.7736 (+0.124) | extracted | met |
 | trim_step_high | largest input-referred trim step over all 63 code steps | <= 0.86 | mV | 0.7746 (+0.0854) | 0.7517 (+0.108) | 0.7836 (+0.0764) | extracted | met |
-| comp_decision | strobe edge to a settled bit, 1 mV differential input, both signs | <= 10 | ns | 0.6768 (+9.32) | 1.07 (+8.93) | 0.4231 (+9.58) | schematic | met |
-| comp_offset | input-referred comparator offset, fixed-seed mismatch | -10 to 10 | mV | -3.914 (+6.09) | not run | not run | schematic | met |
+| comp_decision | strobe edge to a settled bit, 1 mV differential input, both signs | <= 10 | ns | 1.03 (+8.97) | 1.714 (+8.29) | 0.6378 (+9.36) | extracted | met |
+| comp_offset | input-referred comparator offset, fixed-seed mismatch | -10 to 10 | mV | -4.385 (+5.62) | not run | not run | extracted | met |
 | bootsw_ron | largest on-resistance of the bootstrapped switch over inputs of 0.3 to 0.9 V | <= 400 | ohm | 193.4 (+207) | 245.6 (+154) | 164.7 (+235) | schematic | met |
 | tg_ron | largest on-resistance of the long-channel transmission gates of the second integrator and the CMFB over 0.33 to 0.87 V | <= 20 | kohm | 11.5 (+8.5) | 17.64 (+2.36) | 7.965 (+12) | schematic | met |
 | clkgen_nonoverlap | smallest gap between the two phases, at the 0.6 V crossings | >= 1 | ns | 1.603 (+0.603) | 1.611 (+0.611) | 1.518 (+0.518) | schematic | met |
@@ -137,11 +137,42 @@ Run: CI run of commit 6aff6c6 (.ci/run on a fresh clone with an empty HOME, 2026
 
 **ota1**
 
-Run: CI run of commit 6aff6c6 (.ci/run on a fresh clone with an empty HOME, 2026-12-22, 57 minutes on 8 cores beside the sine record).
+Run: CI run of commit 8377460 (.ci/run on a fresh clone with an empty HOME, 2026-12-22, 8 cores); the decimation filter's flow rows failed there on the flow reader's range check and were read again after CI.
 
 | row | what | limit | unit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|---|---|
 | ota1_settle | 0.4 V differential output step in the first integrator, settled to 0.1%, on the extracted layout | <= 80 | ns | 59.51 (+20.5) | 64.16 (+15.8) | 48.95 (+31.1) | extracted | met |
+
+**ota2**
+
+Run: CI run of commit 8377460 (.ci/run on a fresh clone with an empty HOME, 2026-12-22, 8 cores); the decimation filter's flow rows failed there on the flow reader's range check and were read again after CI.
+
+| row | what | limit | unit | tt | ss_cold | ff_hot | source | state |
+|---|---|---|---|---|---|---|---|---|
+| ota2_pm | second OTA phase margin at the integrator load, on the extracted layout | >= 55 | deg | 90.32 (+35.3) | 90.44 (+35.4) | 90.11 (+35.1) | extracted | met |
+
+**comp**
+
+Run: CI run of commit 8377460 (.ci/run on a fresh clone with an empty HOME, 2026-12-22, 8 cores); the decimation filter's flow rows failed there on the flow reader's range check and were read again after CI.
+
+| row | what | limit | unit | tt | ss_cold | ff_hot | source | state |
+|---|---|---|---|---|---|---|---|---|
+| comp_decision | strobe edge to a settled bit, 1 mV differential input, both signs, on the extracted layout | <= 10 | ns | 1.03 (+8.97) | 1.714 (+8.29) | 0.6378 (+9.36) | extracted | met |
+
+**decim**
+
+Run: CI run of commit 8377460 (.ci/run on a fresh clone with an empty HOME, 2026-12-22, 8 cores); the decimation filter's flow rows failed there on the flow reader's range check and were read again after CI.
+
+| row | what | limit | unit | tt | ss_cold | ff_hot | source | state |
+|---|---|---|---|---|---|---|---|---|
+| decim_route | violations after detailed routing of the decimation filter in the kit's OpenROAD flow | <= 0 |  | not run | n/a | n/a | routed logic | not run |
+| decim_setup | worst setup slack of the routed decimation filter at the slow and fast corners, 5% derate | >= 0 | ns | not run | n/a | n/a | routed logic | not run |
+| decim_hold | worst hold slack of the routed decimation filter at the slow and fast corners, 5% derate | >= 0 | ns | not run | n/a | n/a | routed logic | not run |
+| decim_ripple | peak-to-peak ripple over 0 to 20 kHz of the whole filter, CIC droop and equalizer included, from the RTL's coefficients | <= 0.05 | dB | 6.023 (-5.97) | n/a | n/a | RTL coefficients | pending |
+| decim_stop | smallest attenuation against DC from 20.48 kHz to 2.56 MHz, every frequency that folds into the band at 40 kS/s | >= 85 | dB | 87.14 (+2.14) | n/a | n/a | RTL coefficients | met |
+| decim_sndr_loss | SNDR of the 16-bit words minus that of the bits, one -6 dBFS model record at 6.0 kHz, Hann window, 20 kHz band | >= -0.3 | dB | -0.3003 (-0.0003) | n/a | n/a | RTL on the model | pending |
+| decim_bench | words of the RTL that differ from the integer reference, plus missing and extra strobes, over model, steady, alternating and random bits and a reset mid-record | <= 0 |  | 0 (+0) | n/a | n/a | RTL | met |
+| decim_reset | output bits of the decimation filter that are unknown in reset and after it | <= 0 |  | 0 (+0) | n/a | n/a | RTL | met |
 <!-- end of rows -->
 
 ## Rows not met
@@ -198,9 +229,11 @@ ota1, ota2 and comp are drawn, and the calibration logic and the decimation filt
 | clkgen | 68 | 0 | 818 | estimate |
 | modulator | | | about 56200 | |
 | cal_ctrl | 626 cells, 58 flip-flops | | 24326 | routed core, 9001 um2 of cells |
-| decim | DECIMCELLS | | DECIMCORE | DECIMNOTE |
+| decim | 55168 cells, 8078 flip-flops | | 1090917 of cells | routed, the cell area alone |
 
-The calibration logic's core is placed at 30 % utilisation (CORE_UTILIZATION in its flow settings), so a denser floorplan would hold its 9001 um2 of cells in about half the core. The routed block, with its rings, is 192.3 um square (`make flow`, 2026-12-22). DECIMTEXT
+The calibration logic's core is placed at 30 % utilisation (CORE_UTILIZATION in its flow settings), so a denser floorplan would hold its 9001 um2 of cells in about half the core. The routed block, with its rings, is 192.3 um square (`make flow`, 2026-12-22).
+
+The decimation filter is 1.09 mm2 of cells, about 14 times the analog IP. Its half-band delay lines hold about 7000 of its flip-flops, and the clock-tree stage adds 11204 hold buffers for their chains at the fast corner. Its routed figures (0 violations, 149.83 ns of setup slack and 0.0079 ns of hold slack at the fast corner) come from the decim_flow run of the CI run of commit 8377460, read again by the corrected flow reader (see Simulation cost).
 
 ## Power
 
@@ -249,7 +282,7 @@ Both convert runs ran two at a time beside other simulations.
 
 ## Simulation cost
 
-Every figure of the performance table comes from one CI run, `make check` under .ci/run on a fresh clone with an empty HOME. On this machine (8 cores, AMD EPYC) the run of commit 6aff6c6 took 57 minutes, with the transistor sine record holding one core beside it. The runs took 388 minutes of CPU, one thread each.
+Every figure of the performance table comes from one CI run, `make check` under .ci/run on a fresh clone with an empty HOME. On this machine (8 cores, AMD EPYC) the run of commit 8377460 took 86 minutes, with the decimation filter's flow on eight threads beside the modulator's runs for 77.6 minutes (doc/simulation_time.md). The table below is of the earlier run of commit 6aff6c6, which took 57 minutes with the transistor sine record holding one core beside it. Those runs took 388 minutes of CPU, one thread each.
 
 | runs | what | longest (min) | CPU (min) |
 |---|---|---|---|

@@ -201,6 +201,18 @@ The drawn ota2 and comp cost no Newton iterations and 3 % more time points. Thei
 
 The tables give wall minutes, from each run's deck or command to the end of its log, made by `python3 scripts/bench_times.py build/signoff/reuna_trim build/signoff/ota1` in the clone of each CI run. The whole-modulator runs set CI's time.
 
+The .ci/run on a fresh clone of commit 8377460 (2026-12-22, 86 minutes on 8 cores, AMD EPYC, empty HOME, 3.73 s of CPU a clock in `make speed` that afternoon) was the first with ota2 and comp extracted in the modulator, their own configurations, and the decimation filter's configuration beside the modulator's. The filter's flow ran on eight threads for 77.6 minutes, and the modulator's spec check took 4678 s, because the two shared the cores. Its runs took about 680 minutes of CPU in all. The filter's flow rows failed there, because the flow reader refused a cell area over 10^6 um2 as if it were OpenSTA's unconstrained slack; the reader now checks only the slacks for that. Two earlier CI runs of that evening were stopped, one with the flow on two threads, which would have run past 90 minutes, and one whose flow was killed by mistake. model_offset samples took 51 to 87 s of CPU there (median 60.2 s) with the flow beside them.
+
+| configuration | bench | runs | longest (min) | sum (min) |
+|---|---|---|---|---|
+| decim | decim_flow | 1 | 77.6 | 77.6 |
+| reuna_trim | model_agree | 9 | 40.1 | 299.0 |
+| reuna_trim | sdm_track | 1 | 30.2 | 30.2 |
+| reuna_trim | ota1_ac | 3 | 7.2 | 20.9 |
+| reuna_trim | model_sndr | 3 | 3.5 | 9.9 |
+| reuna_trim | cal_flow | 1 | 3.2 | 3.2 |
+| reuna_trim | model_offset | 120 | 3.0 | 222.1 |
+
 The .ci/run on a fresh clone of commit 6aff6c6 (2026-12-22, 57 minutes on 8 cores, AMD EPYC, empty HOME) added the calibration logic's flow (cal_flow) and two planted faults, the circuit fault of the model (three model_sndr runs) and the short count window (one cal_tb run). The transistor sine record (`make sine`) ran beside it on one core the whole time, so the whole-modulator runs shared seven cores. The spec check took 2913 s and the planted faults 507 s. The runs took 388 minutes of CPU in all.
 
 | configuration | bench | runs | longest (min) | sum (min) |

@@ -36,3 +36,9 @@ Each row is one finished record. CPU is ngspice's transient time summed over the
 | 2026-12-22 | 993efb4 | 82.99 dB | 4.24 h | 3.67 s | 560 | 2360 | AMD EPYC, 8 cores |
 
 The record of 2026-12-22 ran from 02:28 to 06:44 on this machine, one segment after another, about 15 minutes each, with the CI run of commit 6aff6c6 beside it for its first 60 minutes. Its decks were written by the tree of commit 56105be. `make sine` at commit 993efb4 found every segment's key unchanged and kept all 16, so the row names that commit. The model gives 80.57 to 82.59 dB at -6 dBFS over its three tones at tt. The transistor record holds no device noise, while the model's figure carries the estimated kT/C and OTA noise, and its 4096 clocks give only 16 bins in the band.
+
+## Through the decimation filter
+
+The record's bits were not kept after its run, because build/ is not in git. A second `make sine` of the same decks (commit b97cd13, ota1 extracted and the other cells from their schematics) was started on 2026-12-22 at 14:59 to get them back. It passed 8 of its 16 segments by 18:00 and was then stopped, because the CI runs of that evening needed its core and it could not have finished within the working session. So the transistor record has not been run through the decimation filter. `python3 -m reuna.decim words BITS --tone 6250 --periodic` does it once the bits exist: the 4096 bits give only 32 words, all within the filter's fill of about 30600 bits, so the record is looped (it holds five whole periods) and the figure is that of the looped record, beside the bits' own SNDR over the same loop without a window.
+
+The filter's figure on the model is in the datasheet (decim_sndr: 83.35 dB for the bits and 83.05 dB for the 16-bit words at -6 dBFS and 6.0 kHz, ideal parameters).
