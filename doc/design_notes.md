@@ -162,6 +162,8 @@ rtl/decim.sv takes the modulator's bit at 5.12 MHz and gives 16-bit words at 40 
 - **The 16-bit word costs the SNDR 0.30 dB by its rounding alone.** Rounding limits a -6 dBFS sine to 92.1 dB, and the model's bits give 83.35 dB with ideal parameters. decim_sndr prints the words with 8 more bits beside them (0.57 dB over the bits), and decim_sndr_loss stays on signoff/pending at -0.3003 dB.
 - **A step between the largest stable inputs overshoots the word by about 6 %.** The bench's stimulus steps the model from -0.944 to +0.944 of full scale, so the output saturation is compared with the reference.
 - **Icarus refuses a dynamic array's element as a `$fscanf` target.** Fix: the bench reads into temporaries.
+- **The flow's rows failed in the CI run of commit 8377460 although the flow had finished.** reuna/flow.py refused every figure above 10^6 as OpenSTA's value for an unconstrained path, and the filter's cell area is 1,090,917 um2. Fix: only the slacks are held to that bound. The same flow results, read again, give 0 violations, 149.83 ns of setup slack and 0.0079 ns of hold slack at the fast corner. CI has not been run on the fix.
+- **The filter's flow on two threads would have taken CI past 90 minutes**, because its detailed routing (four iterations, 15579 violations in the first) is the last run left once the modulator's runs end. Fix: its rows run in a configuration of their own beside the modulator's, and its flow runs on eight threads. CI then took 86 minutes.
 - **The flow's clock-tree stage stopped with "Max buffer count reached"**, after 8777 hold buffers. The 7000 flip-flops of the half-band delay lines are chains, and at the fast corner with the 5 % derate almost every link needs a hold buffer, more than the resizer's default cap of 20 % new buffers. A repair margin of 0.05 ns in place of 0.1 ns still left 7877 endpoints to repair. Fix: flow/decim/repair.tcl raises the cap to 60 % for the clock-tree and global-route repairs, and the clock-tree stage then placed 11204 hold buffers.
 
 ## Faulty copies
